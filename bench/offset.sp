@@ -1,0 +1,41 @@
+* rhombus-mark offset: input-referred trip point of a mismatch-free cell
+.include ../cells/rm_column.spice
+.include readout_dut.inc
+.include single_read.inc
+.param iref=5u
+
+* cell 0 input, +dV/2 and -dV/2 about VG
+Vga vga0 vg 0
+Vgb vg vgb0 0
+.option method=gear
+
+.control
+set num_threads=1
+let trip_lo = -20m
+let trip_hi = 20m
+let trip_tstep = 20p
+let trip_tstop = 19.5n
+.include trip_search.inc
+let offset_mv = trip * 1000
+print offset_mv
+
+* preamplifier gain at the end of evaluate, half a millivolt either side of the trip
+let gain_half = (trip + 0.5m) / 2
+alter vga dc = $&gain_half
+alter vgb dc = $&gain_half
+tran 20p 15n
+meas tran gain_sa find v(xread.sa) at=14.9n
+meas tran gain_sb find v(xread.sb) at=14.9n
+let gain_out = gain_sa - gain_sb
+set gain_plus = $&gain_out
+let gain_half = (trip - 0.5m) / 2
+alter vga dc = $&gain_half
+alter vgb dc = $&gain_half
+tran 20p 15n
+meas tran gain_sa find v(xread.sa) at=14.9n
+meas tran gain_sb find v(xread.sb) at=14.9n
+let gain_out = gain_sa - gain_sb
+let gain = abs($gain_plus - gain_out) / 1m
+print gain
+.endc
+.end

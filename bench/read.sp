@@ -1,0 +1,66 @@
+* rhombus-mark read: three reads of opposite answers, timed on the output that leaves its precharge level
+.include ../cells/rm_column.spice
+.include readout_dut.inc
+.param iref=5u tedge=100p dv=5m
+
+* first precharge long enough to settle, then reads of 0, 1 and 0 at 5 + 10 + 5 ns
+Vwl0 wl_en0_s 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0 45n 0 {45n+tedge} {vdd} 60n {vdd} {60n+tedge} 0
++ 65n 0 {65n+tedge} {vdd} 80n {vdd} {80n+tedge} 0)
+Vpre pre_n_s 0 PWL(0 0 30n 0 {30n+tedge} {vdd} 45n {vdd} {45n+tedge} 0 50n 0 {50n+tedge} {vdd}
++ 65n {vdd} {65n+tedge} 0 70n 0 {70n+tedge} {vdd} 85n {vdd} {85n+tedge} 0)
+Vsae sae_s 0 PWL(0 0 40n 0 {40n+tedge} {vdd} 45n {vdd} {45n+tedge} 0 60n 0 {60n+tedge} {vdd}
++ 65n {vdd} {65n+tedge} 0 80n 0 {80n+tedge} {vdd} 85n {vdd} {85n+tedge} 0)
+* cell 0 input, +dV/2 and -dV/2 about VG, answer 0 then 1 then 0
+Vga vga0 vg PWL(0 {-dv/2} 45n {-dv/2} {45n+tedge} {dv/2} 65n {dv/2} {65n+tedge} {-dv/2})
+Vgb vg vgb0 PWL(0 {-dv/2} 45n {-dv/2} {45n+tedge} {dv/2} 65n {dv/2} {65n+tedge} {-dv/2})
+
+Rhalf_top vdd half 1meg
+Rhalf_bottom half 0 1meg
+
+.control
+set num_threads=1
+tran 10p 86n
+
+* common mode at the end of precharge against its settled level
+meas tran cm_static find v(xread.sa) at=29.9n
+meas tran cm_static_b find v(xread.sb) at=29.9n
+meas tran cm_two find v(xread.sa) at=50n
+meas tran cm_two_b find v(xread.sb) at=50n
+meas tran cm_three find v(xread.sa) at=70n
+meas tran cm_three_b find v(xread.sb) at=70n
+let cm_settled = (cm_static + cm_static_b) / 2
+let cm_mv = 1000 * max(abs((cm_two + cm_two_b) / 2 - cm_settled), abs((cm_three + cm_three_b) / 2 - cm_settled))
+
+* each answer on its own output, which must still sit low when SAE rises
+meas tran dout_at_sae find v(dout) at=60n
+meas tran doutb_at_sae find v(doutb) at=80n
+meas tran rail find v(vdd) at=60n
+meas tran one_at when v(dout)=v(half) rise=1 from=60n to=85n
+meas tran zero_at when v(doutb)=v(half) rise=1 from=80n to=86n
+meas tran one_wrong find v(doutb) at=64.5n
+meas tran zero_wrong find v(dout) at=84.5n
+let one_ns = (one_at - 45n) * 1e9 + 0.5
+let zero_ns = (zero_at - 65n) * 1e9 + 0.5
+let read_ok = 1
+if dout_at_sae > 0.1 * rail
+  echo Error: DOUT was already high when SAE rose
+  let read_ok = 0
+end
+if doutb_at_sae > 0.1 * rail
+  echo Error: DOUTB was already high when SAE rose
+  let read_ok = 0
+end
+if one_wrong > 0.5 * rail
+  echo Error: DOUTB rose on a read of 1
+  let read_ok = 0
+end
+if zero_wrong > 0.5 * rail
+  echo Error: DOUT rose on a read of 0
+  let read_ok = 0
+end
+if read_ok = 1
+  let cycle_ns = max(one_ns, zero_ns)
+  print one_ns zero_ns cycle_ns cm_mv
+end
+.endc
+.end

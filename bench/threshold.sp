@@ -1,0 +1,67 @@
+* rhombus-mark threshold: absolute trip points of a mismatch-free read path on both ranges
+.include ../cells/rm_column.spice
+.include readout_dut.inc
+.include single_read.inc
+.param iref=5u
+
+* cell 0 input, +dV/2 and -dV/2 about VG
+Vga vga0 vg 0
+Vgb vg vgb0 0
+.option method=gear
+
+.control
+set num_threads=1
+let trip_tstep = 20p
+let trip_tstop = 19.5n
+
+* no threshold
+alter vpth_sel dc = 0
+alter vnth_sel dc = 0
+alter vrange_sel dc = 0
+let trip_lo = -20m
+let trip_hi = 20m
+.include trip_search.inc
+let offset_mv = trip * 1000
+print offset_mv
+
+* low range, p read
+alter vpth_sel dc = 1
+alter vnth_sel dc = 0
+alter vrange_sel dc = 0
+let trip_lo = 0
+let trip_hi = 40m
+.include trip_search.inc
+let low_p_mv = trip * 1000
+print low_p_mv
+
+* low range, n read
+alter vpth_sel dc = 0
+alter vnth_sel dc = 1
+alter vrange_sel dc = 0
+let trip_lo = -40m
+let trip_hi = 0
+.include trip_search.inc
+let low_n_mv = -trip * 1000
+print low_n_mv
+
+* high range, p read
+alter vpth_sel dc = 1
+alter vnth_sel dc = 0
+alter vrange_sel dc = 1
+let trip_lo = 0
+let trip_hi = 40m
+.include trip_search.inc
+let high_p_mv = trip * 1000
+print high_p_mv
+
+* high range, n read
+alter vpth_sel dc = 0
+alter vnth_sel dc = 1
+alter vrange_sel dc = 1
+let trip_lo = -40m
+let trip_hi = 0
+.include trip_search.inc
+let high_n_mv = -trip * 1000
+print high_n_mv
+.endc
+.end

@@ -1,0 +1,20 @@
+* trip search against a comparator with a known trip point
+.param trip_true=3.37m
+Vsup vdd 0 1.2
+Vg vg 0 0.5
+Vga vga vg 0
+Vgb vg vgb 0
+Bdout dout 0 V = (v(vga) - v(vgb) > trip_true) ? v(vdd) : 0
+Bdoutb doutb 0 V = (v(vga) - v(vgb) > trip_true) ? 0 : v(vdd)
+Rla dout 0 1meg
+Rlb doutb 0 1meg
+.control
+set num_threads=1
+let trip_lo = -0.02
+let trip_hi = 0.02
+let trip_tstep = 1e-10
+let trip_tstop = 1e-9
+.include ../../bench/trip_search.inc
+print trip
+.endc
+.end

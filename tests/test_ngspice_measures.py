@@ -1,0 +1,59 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+
+
+def run_case(tmp_path, name, changes=()):
+    text = (CASES / name).read_text().replace("../../bench/", f"{ROOT}/bench/")
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    deck = tmp_path / name
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)", log)
+    assert found, f"{name} missing from the log"
+    return float(found[-1])
+
+
+@pytest.mark.parametrize("trip", [3.37e-3, -7.21e-3, 0.4e-3, 15.02e-3])
+def test_trip_search_finds_known_trip(tmp_path, trip):
+    log = run_case(tmp_path, "trip_known.sp", [(".param trip_true=3.37m", f".param trip_true={trip}")])
+    assert "Error" not in log
+    assert value(log, "trip") == pytest.approx(trip, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("trip", [25e-3, -25e-3])
+def test_trip_outside_bracket_fails(tmp_path, trip):
+    log = run_case(tmp_path, "trip_known.sp", [(".param trip_true=3.37m", f".param trip_true={trip}")])
+    assert "Error: trip search found no trip inside the bracket" in log
+
+
+def test_unresolved_read_fails(tmp_path):
+    # both outputs left at their precharge level, as a stalled latch would
+    log = run_case(tmp_path, "trip_known.sp", [("? 0 : v(vdd)", "? 0 : 0"), ("? v(vdd) : 0", "? 0 : 0")])
+    assert "Error: trip search met an unresolved read" in log
+
+
+@pytest.mark.parametrize("gain", [4, 8])
+def test_noise_referred_through_gain(tmp_path, gain):
+    log = run_case(tmp_path, "noise_known.sp", [("inp inn 4", f"inp inn {gain}")])
+    kt_over_c = math.sqrt(1.380649e-23 * 300.15 / 1e-12)
+    assert value(log, "noise_gain") == pytest.approx(gain, rel=1e-3)
+    assert value(log, "noise_output_rms") == pytest.approx(kt_over_c, rel=0.02)
+    assert value(log, "noise_input_rms") == pytest.approx(kt_over_c / gain, rel=0.02)
+
+
+def test_noise_without_output_fails(tmp_path):
+    log = run_case(tmp_path, "noise_known.sp", [("Rref sb 0 1m", "Rref sc 0 1m")])
+    assert "noise_input_rms = " not in log or "rror" in log
