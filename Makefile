@@ -13,7 +13,7 @@ cosim: $(COSIM)
 
 $(COSIM): logic/rm_ctrl.sv bench/column_cosim.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s column_cosim -o $@ $^
 
 # one enrolment and read-back of a fixed-seed column at typical
 demo: cosim
@@ -27,7 +27,7 @@ logic: $(BUILD)/tb_rm_ctrl.vvp
 
 $(BUILD)/tb_rm_ctrl.vvp: logic/rm_ctrl.sv logic/tb_rm_ctrl.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s column_cosim -o $@ $^
 
 signoff: cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -14,7 +14,9 @@ set num_threads=1
 let trip_lo = -20m
 let trip_hi = 20m
 let trip_tstep = 20p
-let trip_tstop = 19.5n
+* The latch is given 24.5 ns here, because a read close to the trip resolves slowly;
+* the read bench times the 5 ns latch phase.
+let trip_tstop = 39.5n
 .include trip_search.inc
 let offset_mv = trip * 1000
 print offset_mv
