@@ -27,7 +27,7 @@ logic: $(BUILD)/tb_rm_ctrl.vvp
 
 $(BUILD)/tb_rm_ctrl.vvp: logic/rm_ctrl.sv logic/tb_rm_ctrl.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -s column_cosim -o $@ $^
+	iverilog -g2012 -s tb_rm_ctrl -o $@ $^
 
 signoff: cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -13,7 +13,7 @@ Vgb vg vgb0 0
 set num_threads=1
 let trip_lo = -20m
 let trip_hi = 20m
-let trip_tstep = 20p
+let trip_tstep = 100p
 * The latch is given 24.5 ns here, because a read close to the trip resolves slowly;
 * the read bench times the 5 ns latch phase.
 let trip_tstop = 39.5n
@@ -25,7 +25,7 @@ print offset_mv
 let gain_half = (trip + 0.5m) / 2
 alter vga dc = $&gain_half
 alter vgb dc = $&gain_half
-tran 20p 15n
+tran 100p 15n
 meas tran gain_sa find v(xread.sa) at=14.9n
 meas tran gain_sb find v(xread.sb) at=14.9n
 let gain_out = gain_sa - gain_sb
@@ -33,7 +33,7 @@ set gain_plus = $&gain_out
 let gain_half = (trip - 0.5m) / 2
 alter vga dc = $&gain_half
 alter vgb dc = $&gain_half
-tran 20p 15n
+tran 100p 15n
 meas tran gain_sa find v(xread.sa) at=14.9n
 meas tran gain_sb find v(xread.sb) at=14.9n
 let gain_out = gain_sa - gain_sb

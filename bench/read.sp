@@ -19,7 +19,7 @@ Rhalf_bottom half 0 1meg
 
 .control
 set num_threads=1
-tran 10p 86n
+tran 20p 86n
 
 * common mode at the end of precharge against its settled level
 meas tran cm_static find v(xread.sa) at=29.9n

@@ -11,7 +11,7 @@ Vgb vg vgb0 0
 
 .control
 set num_threads=1
-let trip_tstep = 20p
+let trip_tstep = 100p
 * The latch is given 24.5 ns here, because a read close to the trip resolves slowly;
 * the read bench times the 5 ns latch phase.
 let trip_tstop = 39.5n
@@ -67,16 +67,17 @@ let high_n_mv = -trip * 1000
 print high_n_mv
 
 * static balance points in a held evaluate, for the injected share and the bias figures
+* Each sweep starts near its balance point, because an operating point far off it does not converge at ss_cold.
 alter veval_sel dc = 1
 alter vgb dc = 0
 alter vpth_sel dc = 0
 alter vnth_sel dc = 0
-dc vga -40m 40m 0.05m
+dc vga -5m 5m 0.02m
 meas dc balance_none when v(xread.sa)=v(xread.sb)
 set balance_none_value = $&balance_none
 alter vpth_sel dc = 1
 alter vrange_sel dc = 1
-dc vga -40m 40m 0.05m
+dc vga 0 40m 0.05m
 meas dc balance_high when v(xread.sa)=v(xread.sb)
 let inj_share_pct = 100 * (high_p_mv / 1000 - offset_mv / 1000) / (balance_high - $balance_none_value)
 print inj_share_pct

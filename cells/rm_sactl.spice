@@ -25,7 +25,7 @@ XNNTH2 NTH2 NTH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum logic
 XPRNG1 RNG1 RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; light load on input
 XNRNG1 RNG1 RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; light load on input
 
-* complementary pairs, one stage apart
+* complementary gate lines, one stage apart
 XPEQ EQ PRE2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; equalize gates
 XNEQ EQ PRE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; equalize gates
 XPEQ_N EQ_N PRE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; equalize gates
@@ -53,7 +53,8 @@ XPPBNB PBN PTH1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
 XNPBNA PBN NTH2 PBNS VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair, doubled
 XNPBNB PBNS PTH1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair, doubled
 
-* unit enables, unit 1 has its range input grounded to keep the delay of unit 2
+* unit enables
+* Unit 1 has its range input tied low, so both units see the same gate delay.
 XPIA1A IA1T EVN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
 XPIA1B IA1U PAN IA1T VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
 XPIA1C IA1 VSS IA1U VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled

@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a failure met while building the column, with its cause and the fix.
+
+## Threshold near 75 mV with a 10-finger reference
+The first bias mirrored the replica current 10:3 into each injection unit. At a read current of 5 to 7 uA the cell device sits in moderate inversion with I/gm of 128 to 154 mV, so k = 0.6 gave about 75 mV instead of 20 mV. The reference now has 45 mirror and 45 cascode fingers against 3 + 3 in a unit, so two units give k = 0.133 and 19.9 mV at tt.
+
+## Threshold spread of 15% from the replicas
+With a single cell-size device in the VG diode and in the read replica, their own mismatch moved the threshold by 15% sigma over 20 seeds. Both are now 3 by 3 series-parallel arrays of unit devices, which brings it to 4%.
+
+## Unresolved reads at the trip point
+The first offset runs at tt failed in 27 of 30 samples with "unresolved read". The bisection's last steps put the input within 0.05 mV of the trip, where the latch does not resolve within the 4.5 ns left before sampling. The trip benches now sample 24.5 ns into the latch. Timing is judged separately by the read bench, which uses the 5 ns latch phase.
+
+## Offset sigma of 2.57 mV at tt
+The first amplifier had a 1/0.5 um NMOS latch behind a gain near 4 and missed the 2.5 mV row at tt. The latch pair is now 2/1 um, the loads were resized and shunt sources take part of the cell current, which gave 2.09 mV over 30 samples at tt.
+
+## Preamplifier gain read twice too high
+The noise include first divided the output difference by 0.5 mV while the two operating points were 1 mV apart in dV. The kT/C test case caught it (a gain of 8 where 4 was built in).
+
+## Loop state lost between analyses
+In the ngspice control block every `tran`, `op` and `dc` opens a new plot, and vectors made with `let` after it live in that plot, so the bisection's bracket went back to its first values. Values are now carried across analyses in control variables (`set name = $&vector`) and the plots are destroyed after each step.
+
+## Instance name clash in the column bench
+The bench's 1 kOhm resistor on the range-select input of the controller and the one on the macro's RANGE input were both named Rrange, and ngspice stopped with "device already exists". The controller's input resistor is now Rrange_sel.
+
+## Controller bench
+`cell` is a Verilog keyword, so a signal of that name did not compile in Icarus. Icarus 13's `$isunknown` returned 1 on a wide concatenation without any X bit, so the reset test uses a reduction XOR compared with X. The last read-back strobe is registered on the same edge that raises DONE, so the bench now waits two clocks after DONE before it counts.
