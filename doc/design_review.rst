@@ -69,6 +69,14 @@ First review
        in 136 ns at tt (C of 0.38 pF, tau of 16 ns). The column bench ramps VDD from 0.
      - Column bench from power-up. The logic bench checks that no SAE comes before the
        count ends.
+   * - DR-6b
+     - Found while building the amplifier. With no word line during the settling wait the
+       nodes rise to about 1.1 V, so the first read starts evaluate 0.3 V above the static
+       level and its trip moves by about 9%.
+     - moderate
+     - ``rm_ctrl`` enables row 0 for the last 8 cycles of the wait.
+     - Logic bench checks that only row 0 is on, and only then. The common mode of the
+       first read is not measured by a bench yet.
    * - DR-7
      - ``cycle_ns`` reads 0.2 ns when the timed answer equals DOUT's precharge level, so a
        stalled latch looks like a correct 0.
@@ -145,8 +153,9 @@ Second review
    * - 3
      - A PMOS column switch has too little Vsg at ss_cold.
      - serious
-     - ``rm_colsw`` is a transmission gate, NMOS driven by SEL to VDD and PMOS by SEL_N.
-       The equalize device is a transmission gate too.
+     - ``rm_colsw`` is an NMOS pair driven by SEL to VDD. It sits in saturation at the read
+       current, with the bitlines near 0.38 V at ss_cold. The equalize device is a
+       transmission gate, so it conducts at both ends of the common-mode range.
      - Column and read benches at ss_cold.
    * - 4
      - No bench measures the cell temperature shift that sets the error rate.

@@ -48,6 +48,10 @@ module rm_ctrl #(
 
     localparam int SETTLE_WIDTH = (SETTLE_CYCLES > 1) ? $clog2(SETTLE_CYCLES) : 1;
 
+    // Row 0 is enabled for the last WARM_CYCLES of the wait. With no word line the amplifier nodes rise
+    // towards VDD, and the first read would start its evaluate far above the static level.
+    localparam int WARM_CYCLES = 8;
+
     typedef enum logic [2:0] {
         IDLE,
         SETTLE,
@@ -176,7 +180,13 @@ module rm_ctrl #(
             range  <= 1'b0;
             done   <= 1'b0;
         end else begin
-            wl_en <= (reading_next && phase_next != LATCH) ? (16'd1 << addr_next[3:0]) : '0;
+            if (reading_next && phase_next != LATCH) begin
+                wl_en <= 16'd1 << addr_next[3:0];
+            end else if (mode_next == SETTLE && settle_next < SETTLE_WIDTH'(WARM_CYCLES)) begin
+                wl_en <= 16'd1;
+            end else begin
+                wl_en <= '0;
+            end
             for (int column = 0; column < COLUMNS; column++) begin
                 csel_n[column] <= !(selecting_next && addr_next[7:4] == 4'(column));
             end

@@ -25,3 +25,15 @@ The bench's 1 kOhm resistor on the range-select input of the controller and the 
 
 ## Controller bench
 `cell` is a Verilog keyword, so a signal of that name did not compile in Icarus. Icarus 13's `$isunknown` returned 1 on a wide concatenation without any X bit, so the reset test uses a reduction XOR compared with X. The last read-back strobe is registered on the same edge that raises DONE, so the bench now waits two clocks after DONE before it counts.
+
+## First read after idle started far above the static level
+With no word line on, the amplifier nodes rise to about 1.1 V during the settling wait, and a 5 uA cell cannot pull them to the static level within one 5 ns precharge. The first enrolment read then started its evaluate near 1.0 V instead of 0.7 V, and its high-range trip moved by about 9%. rm_ctrl now enables row 0 for the last 8 cycles of the wait, so the first precharge starts where every later one does.
+
+## Amplifier details met while sizing
+A `.param` named `ln` collided with the ln() function inside the kit's device expressions and stopped ngspice with an expression error, so bench parameters carry longer names. The stacked shunt mirror collapsed whenever its node swung to VDD in the latch, which left 1 mV of history from one read to the next; the shunt is now parked on VSS outside evaluate. At ss_cold the PMOS half of the equalize and diode-gate switches barely conducts near 0.5 V, which left 18 mV between the sides after precharge; a 2 um NMOS diode switch and an NMOS equalizer between the held gates fixed it. A latch pair at L = 2 um did not resolve within 4.45 ns, so it is 4/1 um with a 2/0.5 um PMOS pair.
+
+## Threshold above 24 mV when hot
+With the 45-finger reference the transient trip of the high range ran from 21.7 to 25.6 mV over the corners and temperatures, because the read adds 6 to 20% to the static balance point. The reference now has 53 fingers, which gave 18.1 to 21.5 mV on the high range and 9.0 to 10.8 mV on the low range at every corner and temperature.
+
+## Balance sweep did not converge at ss_cold
+The threshold bench's static balance sweep started at dV = -40 mV, where the held evaluate has no operating point that ngspice could find at ss_cold and -20 C, and the failed analysis voided the whole run. Each sweep now starts near its own balance point.
