@@ -16,7 +16,23 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
 
 Figures from `signoff run signoff/rhombus_mark.toml` on this commit's schematics (transistors with junction areas and estimated wire loads), corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Nothing here is extracted yet, and no figure comes from the model, which is not built.
 
-RESULTS_TABLE
+| figure | limit | value | where | source |
+|---|---|---|---|---|
+| marked cells read back wrong (column, 2 fixed-seed columns) | 0 | 0 | every corner | schematic, d_cosim with rm_ctrl |
+| marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | schematic |
+| minority of ones and zeros in read-back | at least 1 | 7 to 8 | every corner | schematic |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.81 to 2.03 mV | worst at ss_cold | schematic |
+| injected threshold, low range, p and n | 7.5 to 12.5 mV | 9.04 to 10.80 mV | every corner at -20, 27, 85 C | schematic |
+| injected threshold, high range, p and n | 16 to 24 mV | 18.07 to 21.47 mV | every corner at -20, 27, 85 C | schematic |
+| input-referred noise, estimate from .noise | 1 mV rms | 0.45 to 0.51 mV | worst at ff_hot | schematic |
+| read cycle, worse of both answers | 20 ns | 17.3 to 18.7 ns | worst at ss_cold | schematic |
+| supply current with IREF, reading at 10 MHz | 100 uA | 27.7 uA | tt | schematic |
+| common mode at evaluate against its settled level | 50 mV | 0.35 to 1.76 mV | every corner | schematic |
+| transient threshold against the static balance point | at least 95% | 106 to 121% | every corner at -20, 27, 85 C | schematic |
+| read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | schematic |
+| marked-cell error rate, model rows, logic and flow rows | see the specification | not built | | |
+
+The values are those of `signoff run signoff/rhombus_mark.toml` in `.ci/run` on commit 16846e8, on a clean clone. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The last three rows are project rows. The transient trip lies 6 to 21% above the static balance point because the read adds a dynamic share, and the bias reference is sized so that the transient trips are centred in their windows.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
@@ -62,4 +78,4 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time
 
-RUNTIME_NOTE
+`.ci/run` took 978 s on a clean clone with 8 cores, most of it the 90 offset runs (30 samples at each corner) and the 9 threshold runs. One 39.5 ns read transient of the offset bench at ss_cold took 4.2 s on one core, with the kit's models loaded. On a 2-core machine the same CI run should take about four times as long, which is still within CI's two hours.
