@@ -65,8 +65,9 @@ First review
      - VG charges from 0 at power-up, so the first cells are enrolled at half the
        threshold, and no bench starting from an operating point sees it.
      - serious
-     - ``rm_ctrl`` waits 64 cycles (320 ns) after start. The bypass settles within 0.1 mV
-       in 136 ns at tt (C of 0.38 pF, tau of 16 ns). The column bench ramps VDD from 0.
+     - ``rm_ctrl`` waits 64 cycles (320 ns) after start. In a power-up run made while
+       sizing (not kept as a bench) the bypass settled within 0.1 mV in 136 ns at tt, with
+       C of 0.38 pF and tau of 16 ns. The column bench ramps VDD from 0.
      - Column bench from power-up. The logic bench checks that no SAE comes before the
        count ends.
    * - DR-6b
@@ -138,8 +139,9 @@ Second review
        no threshold row carries mismatch.
      - serious
      - The VG diode and the read replica are 3 by 3 series-parallel arrays of unit
-       devices. A bias-only run of 20 seeds at tt gave a high-range threshold sigma of
-       0.80 mV (4%), against 15% with single devices.
+       devices. A bias-only run of 20 seeds at tt, made while sizing with the 45-finger
+       reference and not kept as a bench, gave a high-range threshold sigma of 4%,
+       against 15% with single devices.
      - *open*: a threshold run with fixed-seed mismatch in the bias and injection
        sources is not in CI yet.
    * - 2

@@ -4,7 +4,7 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
 
 ```
  IREF ─► rm_bias ─ VG ────────────────────────────────┐ (cell gates)
-            └─ VPB, VPC (wide-swing cascode, 1:15 of the replica read current a unit)
+            └─ VPB, VPC (wide-swing cascode, 3:53 of the replica read current a unit)
                           │
  WL_EN[15:0] ─► rm_wldrv ×16 ─ WL ─► rm_cell ×16 ─ BLA, BLB ─► rm_colsw ─ SA, SB ─► rm_sa ─► DOUT
                                                                                   ▲
@@ -78,4 +78,4 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time
 
-`.ci/run` took 978 s on a clean clone with 8 cores, most of it the 90 offset runs (30 samples at each corner) and the 9 threshold runs. One 39.5 ns read transient of the offset bench at ss_cold took 4.2 s on one core, with the kit's models loaded. On a 2-core machine the same CI run should take about four times as long, which is still within CI's two hours.
+`.ci/run` took 978 s on a clean clone with 8 cores, most of it the 90 offset runs (30 samples at each corner) and the 9 threshold runs. One 39.5 ns read transient of the offset bench at ss_cold took 4.2 s on one core, with the kit's models loaded. It was not run on a 2-core machine; scaled by its core-seconds it would take about an hour there.
