@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// rm_ctrl under ngspice d_cosim, with the bench's NVM model and decision record
+// rm_ctrl under ngspice d_cosim, with the decision record that stands in for the NVM
 module column_cosim #(
     parameter int SETTLE_CYCLES = 64
 ) (
@@ -67,24 +67,6 @@ module column_cosim #(
         .decision_bit       (decision_bit),
         .done               (done)
     );
-
-    // NVM model
-    reg nvm_mask_store  [0:255];
-    reg nvm_value_store [0:255];
-
-    initial begin
-        for (int address = 0; address < 256; address++) begin
-            nvm_mask_store[address]  = 1'b0;
-            nvm_value_store[address] = 1'b0;
-        end
-    end
-
-    always @(posedge clk) begin
-        if (nvm_we) begin
-            nvm_mask_store[nvm_addr]  <= nvm_mask;
-            nvm_value_store[nvm_addr] <= nvm_value;
-        end
-    end
 
     // decision record
     integer record;
