@@ -23,7 +23,7 @@ Crst rst_n 0 {logic_load}
 Cstart start 0 {logic_load}
 Crange range_sel 0 {logic_load}
 
-* controller with the NVM model and decision record
+* controller with its decision record
 abench [clk rst_n start range_sel dout] [d_clk d_rst_n d_start d_range_sel d_dout] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 actrl [d_clk d_rst_n d_start d_range_sel d_dout] [d_wl_en15 d_wl_en14 d_wl_en13 d_wl_en12 d_wl_en11 d_wl_en10 d_wl_en9 d_wl_en8 d_wl_en7 d_wl_en6 d_wl_en5 d_wl_en4 d_wl_en3 d_wl_en2 d_wl_en1 d_wl_en0 d_csel_n d_pre_n d_sae d_p_th d_n_th d_range d_done] ctrl_logic
