@@ -57,6 +57,9 @@ Rrange range_drv range 1k
 Rdone done_drv done 1k
 Cdone done 0 {logic_load}
 
+Rhalf_top vdd half 1meg
+Rhalf_bottom half 0 1meg
+
 xcol wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 wl_en8 wl_en9 wl_en10 wl_en11 wl_en12 wl_en13 wl_en14 wl_en15 csel_n pre_n sae p_th n_th range iref dout vdd 0 rm_column
 
 .control
@@ -65,5 +68,17 @@ tran 100p 1400n
 meas tran vg_end find v(xcol.vg) at=1390n
 let vg_mv = vg_end * 1000
 print vg_mv
+
+* common mode at the start of the first read after the settling wait, against its level when SAE rises
+meas tran first_eval when v(pre_n)=v(half) rise=1
+meas tran first_sae when v(sae)=v(half) rise=1
+let first_start = first_eval + 0.3n
+let first_end = first_sae - 0.05n
+meas tran first_sa_start find v(xcol.xread.sa) at=$&first_start
+meas tran first_sb_start find v(xcol.xread.sb) at=$&first_start
+meas tran first_sa_end find v(xcol.xread.sa) at=$&first_end
+meas tran first_sb_end find v(xcol.xread.sb) at=$&first_end
+let first_cm_mv = 1000 * abs((first_sa_start + first_sb_start - first_sa_end - first_sb_end) / 2)
+print first_cm_mv
 .endc
 .end

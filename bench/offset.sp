@@ -12,16 +12,14 @@ Vgb vg vgb0 0
 .control
 set num_threads=1
 let trip_lo = -20m
-let trip_hi = 20m
+let trip_hi = 20.1m
 let trip_tstep = 100p
-* The latch is given 24.5 ns here, because a read close to the trip resolves slowly;
-* the read bench times the 5 ns latch phase.
-let trip_tstop = 39.5n
+let trip_tstop = 17.5n
 .include trip_search.inc
 let offset_mv = trip * 1000
 print offset_mv
 
-* preamplifier gain at the end of evaluate, half a millivolt either side of the trip
+* preamplifier gain at the decision, half a millivolt either side of the trip
 let gain_half = (trip + 0.5m) / 2
 alter vga dc = $&gain_half
 alter vgb dc = $&gain_half

@@ -3,13 +3,14 @@
 .include readout_dut.inc
 .param iref=5u tedge=100p dv=5m
 
-* first precharge long enough to settle, then reads of 0, 1 and 0 at 5 + 10 + 5 ns
-Vwl0 wl_en0_s 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0 45n 0 {45n+tedge} {vdd} 60n {vdd} {60n+tedge} 0
-+ 65n 0 {65n+tedge} {vdd} 80n {vdd} {80n+tedge} 0)
-Vpre pre_n_s 0 PWL(0 0 30n 0 {30n+tedge} {vdd} 45n {vdd} {45n+tedge} 0 50n 0 {50n+tedge} {vdd}
+* first precharge long enough to settle, then reads of 0, 1 and 0 at 5 + 10 + 5 ns, the row on throughout
+Vwl0 wl_en0_s 0 {vdd}
+Vpre pre_wave 0 PWL(0 0 30n 0 {30n+tedge} {vdd} 45n {vdd} {45n+tedge} 0 50n 0 {50n+tedge} {vdd}
 + 65n {vdd} {65n+tedge} 0 70n 0 {70n+tedge} {vdd} 85n {vdd} {85n+tedge} 0)
 Vsae sae_s 0 PWL(0 0 40n 0 {40n+tedge} {vdd} 45n {vdd} {45n+tedge} 0 60n 0 {60n+tedge} {vdd}
 + 65n {vdd} {65n+tedge} 0 80n 0 {80n+tedge} {vdd} 85n {vdd} {85n+tedge} 0)
+Veval_sel eval_sel 0 0
+Bpre pre_n_s 0 V = max(v(pre_wave), v(eval_sel) * v(vdd))
 * cell 0 input, +dV/2 and -dV/2 about VG, answer 0 then 1 then 0
 Vga vga0 vg PWL(0 {-dv/2} 45n {-dv/2} {45n+tedge} {dv/2} 65n {dv/2} {65n+tedge} {-dv/2})
 Vgb vg vgb0 PWL(0 {-dv/2} 45n {-dv/2} {45n+tedge} {dv/2} 65n {dv/2} {65n+tedge} {-dv/2})
@@ -21,15 +22,15 @@ Rhalf_bottom half 0 1meg
 set num_threads=1
 tran 20p 86n
 
-* common mode at the end of precharge against its settled level
-meas tran cm_static find v(xread.sa) at=29.9n
-meas tran cm_static_b find v(xread.sb) at=29.9n
-meas tran cm_two find v(xread.sa) at=50n
-meas tran cm_two_b find v(xread.sb) at=50n
-meas tran cm_three find v(xread.sa) at=70n
-meas tran cm_three_b find v(xread.sb) at=70n
-let cm_settled = (cm_static + cm_static_b) / 2
-let cm_mv = 1000 * max(abs((cm_two + cm_two_b) / 2 - cm_settled), abs((cm_three + cm_three_b) / 2 - cm_settled))
+* common mode at the start of evaluate, after a latched 0 and a latched 1
+meas tran cm_two_a find v(xread.sa) at=50.3n
+meas tran cm_two_b find v(xread.sb) at=50.3n
+meas tran cm_three_a find v(xread.sa) at=70.3n
+meas tran cm_three_b find v(xread.sb) at=70.3n
+set cm_two_value = $&cm_two_a
+set cm_two_b_value = $&cm_two_b
+set cm_three_value = $&cm_three_a
+set cm_three_b_value = $&cm_three_b
 
 * each answer on its own output, which must still sit low when SAE rises
 meas tran dout_at_sae find v(dout) at=60n
@@ -60,7 +61,15 @@ if zero_wrong > 0.5 * rail
 end
 if read_ok = 1
   let cycle_ns = max(one_ns, zero_ns)
-  print one_ns zero_ns cycle_ns cm_mv
+  let sae_to_dout_ns = max(one_at - 60n, zero_at - 80n) * 1e9
+  print one_ns zero_ns cycle_ns sae_to_dout_ns
 end
+
+* against the level of a held evaluate at the same input
+alter veval_sel dc = 1
+op
+let cm_held = (v(xread.sa) + v(xread.sb)) / 2
+let cm_mv = 1000 * max(abs(($cm_two_value + $cm_two_b_value) / 2 - cm_held), abs(($cm_three_value + $cm_three_b_value) / 2 - cm_held))
+print cm_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-* rhombus-mark threshold: absolute trip points of a mismatch-free read path on both ranges
+* rhombus-mark threshold: trip points on both ranges, their static balance points and the injected charge
 .include ../cells/rm_column.spice
 .include readout_dut.inc
 .include single_read.inc
@@ -12,75 +12,130 @@ Vgb vg vgb0 0
 .control
 set num_threads=1
 let trip_tstep = 100p
-* The latch is given 24.5 ns here, because a read close to the trip resolves slowly;
-* the read bench times the 5 ns latch phase.
-let trip_tstop = 39.5n
+let trip_tstop = 17.5n
 
 * no threshold
 alter vpth_sel dc = 0
 alter vnth_sel dc = 0
 alter vrange_sel dc = 0
 let trip_lo = -20m
-let trip_hi = 20m
+let trip_hi = 20.1m
 .include trip_search.inc
+set trip_none = $&trip
 let offset_mv = trip * 1000
 print offset_mv
+
+* The p and n searches are bracketed about the same run's no-threshold trip, so mismatch samples fit.
+* Each trip is followed by the static balance point of a held evaluate at the same setting.
 
 * low range, p read
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
 alter vrange_sel dc = 0
-let trip_lo = 0
-let trip_hi = 40m
+let trip_lo = $trip_none - 10m
+let trip_hi = $trip_none + 40m
 .include trip_search.inc
-let low_p_mv = trip * 1000
-print low_p_mv
+set low_p_trip = $&trip
+let balance_start = trip
+.include balance_search.inc
+set low_p_balance = $&balance
 
 * low range, n read
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-alter vrange_sel dc = 0
-let trip_lo = -40m
-let trip_hi = 0
+let trip_lo = $trip_none - 40m
+let trip_hi = $trip_none + 10m
 .include trip_search.inc
-let low_n_mv = -trip * 1000
-print low_n_mv
+set low_n_trip = $&trip
+let balance_start = trip
+.include balance_search.inc
+set low_n_balance = $&balance
 
 * high range, p read
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
 alter vrange_sel dc = 1
-let trip_lo = 0
-let trip_hi = 40m
+let trip_lo = $trip_none - 10m
+let trip_hi = $trip_none + 40m
 .include trip_search.inc
-let high_p_mv = trip * 1000
-print high_p_mv
+set high_p_trip = $&trip
+let balance_start = trip
+.include balance_search.inc
+set high_p_balance = $&balance
 
 * high range, n read
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-alter vrange_sel dc = 1
-let trip_lo = -40m
-let trip_hi = 0
+let trip_lo = $trip_none - 40m
+let trip_hi = $trip_none + 10m
 .include trip_search.inc
-let high_n_mv = -trip * 1000
-print high_n_mv
+set high_n_trip = $&trip
+let balance_start = trip
+.include balance_search.inc
+set high_n_balance = $&balance
 
-* static balance points in a held evaluate, for the injected share and the bias figures
-* Each sweep starts near its balance point, because an operating point far off it does not converge at ss_cold.
-alter veval_sel dc = 1
-alter vgb dc = 0
-alter vpth_sel dc = 0
-alter vnth_sel dc = 0
-dc vga -5m 5m 0.02m
-meas dc balance_none when v(xread.sa)=v(xread.sb)
-set balance_none_value = $&balance_none
-alter vpth_sel dc = 1
+* absolute trips, relative trips and the transient trip against the static balance
+setplot const
+let low_p_mv = $low_p_trip * 1000
+let low_n_mv = -$low_n_trip * 1000
+let high_p_mv = $high_p_trip * 1000
+let high_n_mv = -$high_n_trip * 1000
+let low_p_rel_mv = ($low_p_trip - $trip_none) * 1000
+let low_n_rel_mv = ($trip_none - $low_n_trip) * 1000
+let high_p_rel_mv = ($high_p_trip - $trip_none) * 1000
+let high_n_rel_mv = ($trip_none - $high_n_trip) * 1000
+let low_p_static_mv = $low_p_balance * 1000
+let low_n_static_mv = -$low_n_balance * 1000
+let high_p_static_mv = $high_p_balance * 1000
+let high_n_static_mv = -$high_n_balance * 1000
+let static_low_diff_mv = max(abs(low_p_mv - low_p_static_mv), abs(low_n_mv - low_n_static_mv))
+let static_high_diff_mv = max(abs(high_p_mv - high_p_static_mv), abs(high_n_mv - high_n_static_mv))
+print low_p_mv low_n_mv high_p_mv high_n_mv
+print low_p_rel_mv low_n_rel_mv high_p_rel_mv high_n_rel_mv
+print low_p_static_mv low_n_static_mv high_p_static_mv high_n_static_mv
+print static_low_diff_mv static_high_diff_mv
+
+* injected charge over evaluate against the held-evaluate current, high range, each side at its trip
+* The A units carry the p read and the B units the n read, each through its two cascodes into SA or SB.
 alter vrange_sel dc = 1
-dc vga 0 40m 0.05m
-meas dc balance_high when v(xread.sa)=v(xread.sb)
-let inj_share_pct = 100 * (high_p_mv / 1000 - offset_mv / 1000) / (balance_high - $balance_none_value)
-print inj_share_pct
+alter vpth_sel dc = 1
+alter vnth_sel dc = 0
+let charge_half = $high_p_trip / 2
+alter vga dc = $&charge_half
+alter vgb dc = $&charge_half
+alter veval_sel dc = 1
+op
+let charge_dc = @n.xread.xsa.xca1.nsg13_lv_pmos[ids] + @n.xread.xsa.xca2.nsg13_lv_pmos[ids]
+set charge_dc_a = $&charge_dc
+alter veval_sel dc = 0
+save @n.xread.xsa.xca1.nsg13_lv_pmos[ids] @n.xread.xsa.xca2.nsg13_lv_pmos[ids]
+tran 50p 15n
+let charge_current = @n.xread.xsa.xca1.nsg13_lv_pmos[ids] + @n.xread.xsa.xca2.nsg13_lv_pmos[ids]
+meas tran charge_a integ charge_current from=5n to=15n
+let charge_share_a = charge_a / ($charge_dc_a * 10n)
+set charge_share_a_value = $&charge_share_a
+
+alter vpth_sel dc = 0
+alter vnth_sel dc = 1
+let charge_half = $high_n_trip / 2
+alter vga dc = $&charge_half
+alter vgb dc = $&charge_half
+alter veval_sel dc = 1
+op
+let charge_dc = @n.xread.xsa.xcb1.nsg13_lv_pmos[ids] + @n.xread.xsa.xcb2.nsg13_lv_pmos[ids]
+set charge_dc_b = $&charge_dc
+alter veval_sel dc = 0
+save @n.xread.xsa.xcb1.nsg13_lv_pmos[ids] @n.xread.xsa.xcb2.nsg13_lv_pmos[ids]
+tran 50p 15n
+let charge_current = @n.xread.xsa.xcb1.nsg13_lv_pmos[ids] + @n.xread.xsa.xcb2.nsg13_lv_pmos[ids]
+meas tran charge_b integ charge_current from=5n to=15n
+let charge_share_b = charge_b / ($charge_dc_b * 10n)
+let inj_charge_pct = 100 * min($charge_share_a_value, charge_share_b)
+print inj_charge_pct
+
+* bias
+save all
+alter veval_sel dc = 1
 op
 let replica_drain_v = v(xread.xbias.dr)
 let vg_v = v(vg)

@@ -39,11 +39,9 @@ XNSEL SEL CSEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; column switch gates
 XPSEL_N SEL_N CSEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; column switch gates
 XNSEL_N SEL_N CSEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; column switch gates
 
-* evaluate and threshold select
-XPEVNA EVN PRE2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
-XPEVNB EVN SAE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
-XNEVNA EVN PRE2 EVNS VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair, doubled
-XNEVNB EVNS SAE1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair, doubled
+* threshold select
+* The sources are steered by P_TH, N_TH and RANGE alone and stay put for a whole read, latch included.
+* The controller changes them at the start of precharge, where the equalize absorbs the steering charge.
 XPPANA PAN PTH2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
 XPPANB PAN NTH1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; parallel pull-up
 XNPANA PAN PTH2 PANS VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair, doubled
@@ -55,30 +53,22 @@ XNPBNB PBNS PTH1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair, doubled
 
 * unit enables
 * Unit 1 has its range input tied low, so both units see the same gate delay.
-XPIA1A IA1T EVN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIA1B IA1U PAN IA1T VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIA1C IA1 VSS IA1U VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XNIA1A IA1 EVN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIA1B IA1 PAN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIA1C IA1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XPIA2A IA2T EVN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIA2B IA2U PAN IA2T VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIA2C IA2 RNG1 IA2U VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XNIA2A IA2 EVN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIA2B IA2 PAN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIA2C IA2 RNG1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XPIB1A IB1T EVN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIB1B IB1U PBN IB1T VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIB1C IB1 VSS IB1U VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XNIB1A IB1 EVN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIB1B IB1 PBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIB1C IB1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XPIB2A IB2T EVN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIB2B IB2U PBN IB2T VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XPIB2C IB2 RNG1 IB2U VDD sg13_lv_pmos w=1.2u l=0.13u ; series stack, doubled
-XNIB2A IB2 EVN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIB2B IB2 PBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
-XNIB2C IB2 RNG1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XPIA1A IA1T PAN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XPIA1B IA1 VSS IA1T VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XNIA1A IA1 PAN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XNIA1B IA1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XPIA2A IA2T PAN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XPIA2B IA2 RNG1 IA2T VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XNIA2A IA2 PAN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XNIA2B IA2 RNG1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XPIB1A IB1T PBN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XPIB1B IB1 VSS IB1T VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XNIB1A IB1 PBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XNIB1B IB1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XPIB2A IB2T PBN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XPIB2B IB2 RNG1 IB2T VDD sg13_lv_pmos w=1.2u l=0.13u ; series pair, doubled
+XNIB2A IB2 PBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
+XNIB2B IB2 RNG1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; parallel pull-down
 
 * steering drivers
 XPJA1N JA1N IA1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; minimum logic

@@ -177,3 +177,108 @@ Second review
      - The noise bench integrates the output noise of SA-SB over its whole band and
        divides by the DC gain from dV, keeping the 1 Hz lower limit and the estimate label.
      - Noise bench; ``tests/test_ngspice_measures.py`` checks the integration on kT/C.
+
+Review of the first circuit
+---------------------------
+
+The landed column was read at the level of its netlists, benches and waveforms, and
+one reviewer read the plan and the netlists for what remained. The figures below
+come from ``signoff run signoff/rhombus_mark.toml`` and ``signoff run
+signoff/rm_sa.toml`` in CI on the commit that the README names, with rm_sa
+extracted where the README says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - FR-1
+     - The transient trip lay 6 to 21% above the static balance point, which was
+       itself swept with vga alone, so the threshold rested on settling and steering
+       charge.
+     - serious
+     - Precharge now runs the evaluate configuration (shunts on, precharge diodes
+       removed), so the first stage starts from its own operating point. The sources
+       are steered by P_TH, N_TH and RANGE for the whole read, the row and the column
+       switch stay on through the latch, and the steering pair sits between mirror
+       and cascode so that SA and SB carry the same capacitance in every mode. The
+       balance is searched with +dV/2 and -dV/2 in a held evaluate. Four attempts are
+       recorded in ``doc/failures.md``.
+     - Project rows ``static_threshold_low`` (at most 0.5 mV) and
+       ``static_threshold_high`` (at most 1 mV), threshold bench at every corner at
+       -20, 27 and 85 C; ``tests/test_ngspice_measures.py`` checks the balance search.
+   * - FR-2
+     - ``read_common_mode`` compared the ends of successive precharges, and the
+       evaluate level sat 65 to 95 mV below them. ``injection_share`` could not see a
+       source that delivered 80%.
+     - serious
+     - Precharge and evaluate share one load configuration, so precharge ends at the
+       evaluate level. The read bench compares the common mode 0.3 ns after PRE_N
+       rises with a held evaluate at the same input. The threshold bench integrates
+       the current of the two high-range cascodes of each side over evaluate and
+       divides it by their held-evaluate current times 10 ns.
+     - Project rows ``read_common_mode`` (at most 50 mV) and ``injection_charge`` (at
+       least 95%).
+   * - FR-3
+     - The latch pulled the losing bitline to 6 mV, and 5 ns of precharge left
+       3.7 mV between SA and SB at ss_cold, so the previous decision leaked into the
+       next read.
+     - serious
+     - A dumped unit's cascode gate goes to VDD, so the latch swing no longer charges
+       its source node, and the equalizer is 4 um wide. The history bench's first
+       scratch run at ss_cold gave 1.41 mV before these changes.
+     - Project row ``read_history`` (at most 0.25 mV), history bench at every corner.
+   * - FR-4
+     - No threshold row carried mismatch in the bias replicas, mirrors and steering
+       devices.
+     - serious
+     - Trips relative to the same sample's no-threshold trip, every device mismatched
+       but the read cell. Five samples at each corner's own temperature fit the run
+       budget. The sampled threshold sigma is near 8% of t, most of it from the
+       3 by 3 replica arrays.
+     - Project rows ``threshold_mismatch_low_p``, ``_low_n``, ``_high_p`` and
+       ``_high_n``.
+   * - FR-5
+     - The CI budget did not close with 39.5 ns trip transients.
+     - serious
+     - Each bisection step is decided on the sign of SA-SB 2.5 ns into the latch
+       (17.5 ns transients). A read still balanced by then gets 3 ns more, and if it
+       is still balanced the search ends there. The read bench alone times the latch.
+     - CI wall time in the README; ``tests/test_ngspice_measures.py``.
+   * - FR-6
+     - The defect flag is blind to a dead injection or a stuck DOUT.
+     - serious
+     - *open*: the controller's defect flag is built with the 16 by 16 controller.
+     - ``signoff/pending`` (defect).
+   * - FR-7
+     - No check told a common-centroid layout from a broken one.
+     - serious
+     - ``layout/rules.py`` measures the centroids of the A and B gate areas of every
+       matched group that the drawing script lists. The slipped interleave is a
+       planted fault.
+     - ``make rules`` in ``make test``; ``tests/test_rules.py``; the fault
+       ``slipped_interleave``.
+   * - FR-8
+     - The noise was referred through the DC gain, about 1.3 times low.
+     - moderate
+     - The noise bench measures the gain at the decision instant from two reads half
+       a millivolt either side of balance and refers the output noise through it.
+     - Noise row.
+   * - FR-9
+     - The worst read cycle sits at the crossing ss, 1.08 V, 85 C, and the SAE to
+       DOUT delay had no figure.
+     - moderate
+     - The read bench prints ``sae_to_dout_ns``, and ``doc/crossings.md`` holds the
+       crossing.
+     - Read row; ``make crossings``.
+   * - FR-10
+     - The offset row had 19% margin, before extraction.
+     - moderate
+     - The shunts now carry about half of the read current and the loads are 2.2 um
+       long. Three attempts are recorded in ``doc/failures.md``. The stretch row
+       stays missed at ss_cold.
+     - Offset rows on the extraction.

@@ -180,7 +180,9 @@ module rm_ctrl #(
             range  <= 1'b0;
             done   <= 1'b0;
         end else begin
-            if (reading_next && phase_next != LATCH) begin
+            // The row stays on through the latch, so the cell current and the injected current
+            // leave the sense amplifier together when the next read starts.
+            if (reading_next) begin
                 wl_en <= 16'd1 << addr_next[3:0];
             end else if (mode_next == SETTLE && settle_next < SETTLE_WIDTH'(WARM_CYCLES)) begin
                 wl_en <= 16'd1;

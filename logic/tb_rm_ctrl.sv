@@ -82,7 +82,7 @@ module tb_rm_ctrl;
     end
 
     always @(posedge sae) begin
-        check(wl_en == '0, "word line low in latch");
+        check(selected_row >= 0 && wl_en == 16'd1 << selected_row, "read row held through the latch");
         check(pre_n, "precharge released in latch");
         #0.3 dout = answer;
     end

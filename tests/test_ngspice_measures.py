@@ -40,9 +40,20 @@ def test_trip_outside_bracket_fails(tmp_path, trip):
 
 
 def test_unresolved_read_fails(tmp_path):
-    # both outputs left at their precharge level, as a stalled latch would
+    # both latch nodes left together, as a stalled latch would
     log = run_case(tmp_path, "trip_known.sp", [("? 0 : v(vdd)", "? 0 : 0"), ("? v(vdd) : 0", "? 0 : 0")])
-    assert "Error: trip search met an unresolved read" in log
+    assert "Note: trip search ended on a balanced read" in log
+    assert "Error: trip search found no trip inside the bracket" in log
+
+
+def test_balanced_read_near_trip_ends_search(tmp_path):
+    # a latch that stays balanced within 0.2 mV of its trip, after reads that did split
+    window = "(abs(v(inp) - v(inn) - trip_true) < 0.2m) ? 0.6 : "
+    log = run_case(tmp_path, "trip_known.sp", [("V = (v(inp) - v(inn) > trip_true) ? 0", "V = " + window + "(v(inp) - v(inn) > trip_true) ? 0"),
+                                               ("V = (v(inp) - v(inn) > trip_true) ? v(vdd)", "V = " + window + "(v(inp) - v(inn) > trip_true) ? v(vdd)")])
+    assert "Error" not in log
+    assert "Note: trip search ended on a balanced read" in log
+    assert value(log, "trip") == pytest.approx(3.37e-3, abs=0.2e-3)
 
 
 @pytest.mark.parametrize("gain", [4, 8])
@@ -57,3 +68,16 @@ def test_noise_referred_through_gain(tmp_path, gain):
 def test_noise_without_output_fails(tmp_path):
     log = run_case(tmp_path, "noise_known.sp", [("Rref sb 0 1m", "Rref sc 0 1m")])
     assert "noise_input_rms = " not in log or "rror" in log
+
+
+@pytest.mark.parametrize("balance", [4.21e-3, -17.3e-3, 21.5e-3])
+def test_balance_search_finds_known_point(tmp_path, balance):
+    log = run_case(tmp_path, "balance_known.sp", [(".param balance_true=4.21m", f".param balance_true={balance}")])
+    assert "Error" not in log
+    assert value(log, "balance") == pytest.approx(balance, abs=1e-6)
+
+
+def test_balance_search_without_hold_fails(tmp_path):
+    # an output that never moves, as a held evaluate that does not hold would give
+    log = run_case(tmp_path, "balance_known.sp", [("0.6 - v(hold)", "0.6 - 0 * v(hold)")])
+    assert "Error: balance search" in log

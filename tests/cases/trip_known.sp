@@ -4,10 +4,14 @@ Vsup vdd 0 1.2
 Vg vg 0 0.5
 Vga vga vg 0
 Vgb vg vgb 0
-Bdout dout 0 V = (v(vga) - v(vgb) > trip_true) ? v(vdd) : 0
-Bdoutb doutb 0 V = (v(vga) - v(vgb) > trip_true) ? 0 : v(vdd)
-Rla dout 0 1meg
-Rlb doutb 0 1meg
+xread vga vgb vdd comparator
+.subckt comparator inp inn vdd
+* SA falls when MA wins, that is when dV lies above the trip
+Bsa sa 0 V = (v(inp) - v(inn) > trip_true) ? 0 : v(vdd)
+Bsb sb 0 V = (v(inp) - v(inn) > trip_true) ? v(vdd) : 0
+Rla sa 0 1meg
+Rlb sb 0 1meg
+.ends comparator
 .control
 set num_threads=1
 let trip_lo = -0.02

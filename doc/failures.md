@@ -37,3 +37,28 @@ With the 45-finger reference the transient trip of the high range ran from 21.7 
 
 ## Balance sweep did not converge at ss_cold
 The threshold bench's static balance sweep started at dV = -40 mV, where the held evaluate has no operating point that ngspice could find at ss_cold and -20 C, and the failed analysis voided the whole run. Each sweep now starts near its own balance point.
+
+## Threshold partly dynamic
+The transient trip lay 6 to 21% above the balance point of a held evaluate, so the threshold rested on settling and steering charge. Four attempts were recorded at tt, -20 C, high range p read, against a static balance of 16.76 mV driven with +dV/2 and -dV/2 (scratch runs of the threshold deck, not kept):
+1. Precharge in the evaluate configuration (shunts on, precharge diodes removed), the sources steered from the start of precharge, the column switch opened at SAE: 19.06 mV. At SAE the column switch took the cell current away while the injected current went on into the latch.
+2. The sources also sent to their dumps at SAE: 19.94 mV. The inject switch turning off put its channel charge on SA, and it did so two gate delays after the column switch opened.
+3. Steering held for the whole read, column switch and row on through the latch: 17.48 mV at tt, but 23.22 against 18.11 mV at ff, 85 C. An injecting unit hung its cascode drain and switches on SA while the other side had none, and the latch's common-mode step at SAE turned that capacitance difference into 5 mV of signal.
+4. The steering pair moved between mirror and cascode, so every cascode stays on SA or SB in every mode: within 0.1 mV of the static balance at every corner tried. This is the circuit now.
+
+## Threshold low once static
+With the dynamic share gone the high-range trips fell to 16.3 mV at ff, -20 C, close to the 16 mV limit. The reference went from 53 to 48 fingers, which centres the range again.
+
+## Read history of 1.4 mV at ss_cold
+A read after a latched 1 tripped 1.41 mV away from one after a latched 0 (history bench, ss_cold). Two causes: the cascode of a dumped unit had a floating source, which the latch swing charged and which then leaked about 10 nA back into the next evaluate, and the 1 um equalizer left 4.3 mV between SA and SB at the end of precharge. A dumped unit's cascode gate is now pulled to VDD, and the equalizer is 4 um wide, which left 0.08 mV at the end of precharge in the same scratch run.
+
+## Trip search stalled on a symmetric read
+Deciding each step on SA-SB 2.5 ns into the latch, the first step of a mismatch-free search lands on dV = 0 exactly, where a symmetric latch does not split at all. The bracket now ends at 20.1 mV, and only a split under 10 uV counts as unresolved.
+
+## Noise bench measure
+`meas ... find v(xread.sa,xread.sb)` is not a vector inside a control block, so the decision gain was missing; the difference is taken with `let` first.
+
+## Offset short of the stretch row
+The offset was 2.06 mV at ss_cold over 30 samples. Scratch runs of the offset bench at ss_cold with mismatch switched off in one group at a time put 1.77 mV on the loads, 0.94 mV on the column switch and 0.68 mV on the latch pairs. The shunt sources had drifted to 13% of the read current as the reference grew, so the loads carried the rest. Three attempts, offset bench at ss_cold, 30 samples, with the read bench at ss, 1.08 V, 85 C:
+1. Shunts at 25 reference fingers a side (about half the read current), loads 3 um long: 1.40 mV, but the read cycle reached 20.07 ns and one trip read stayed balanced 2.5 ns into the latch.
+2. The same with 2.2 um loads: 1.54 mV, read cycle 19.64 ns. This is the circuit now.
+3. Column switch 0.26 um long as well: 1.47 mV, read cycle 19.71 ns, but one sample's operating point failed to converge, so it was not kept.
