@@ -1,13 +1,15 @@
 # rhombus-mark build, tests and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := $(BUILD)/column_cosim.vvp
+GDS := $(BUILD)/layout/rm_sa.gds
 
-.PHONY: all cosim demo test unit logic signoff clean
+.PHONY: all cosim layout rules lvs-kit plot demo test unit logic signoff crossings clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -15,8 +17,25 @@ $(COSIM): logic/rm_ctrl.sv bench/column_cosim.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -s column_cosim -o $@ $^
 
+# rm_sa drawn from its schematic's sizes, with the matched groups for the rule script
+layout: $(GDS)
+
+$(GDS): layout/rm_sa.py cells/rm_sa.spice
+	$(KLAYOUT_PYTHON) layout/rm_sa.py
+
+# own measurement of LU.b, the wide-line spacing rules and the matched-group centroids
+rules: $(GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS) --groups $(BUILD)/layout/rm_sa_groups.json --top rm_sa
+
+# the kit's KLayout LVS deck; signoff's own LVS runs Magic and netgen
+lvs-kit: $(GDS)
+	layout/rm_sa_lvs.sh
+
+plot: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
 # one enrolment and read-back of a fixed-seed column at typical
-demo: cosim
+demo: cosim layout
 	signoff sim signoff/rhombus_mark.toml column --corner tt
 
 unit: cosim
@@ -29,10 +48,14 @@ $(BUILD)/tb_rm_ctrl.vvp: logic/rm_ctrl.sv logic/tb_rm_ctrl.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -s tb_rm_ctrl -o $@ $^
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit logic signoff
+test: unit logic rules lvs-kit signoff
+
+# every block's shortest bench at the crossings of process, supply and temperature, outside CI
+crossings: cosim layout
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf $(BUILD)

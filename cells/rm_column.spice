@@ -13,8 +13,9 @@ xctl PRE_N SAE CSEL_N P_TH N_TH RANGE EQ EQ_N LAT LAT_N SEL SEL_N INJ_A1_N DUMP_
 xsw BLA BLB SA SB SEL SEL_N VDD VSS rm_colsw
 xsa SA SB DOUT DOUTB EQ EQ_N LAT LAT_N INJ_A1_N DUMP_A1_N INJ_A2_N DUMP_A2_N INJ_B1_N DUMP_B1_N INJ_B2_N DUMP_B2_N VPB VPC VDD VSS rm_sa
 
-* wire loads
-* SA and SB also see the 15 idle switches of the other columns and a run across the array
+* wire loads outside the drawn amplifier, whose own wiring comes from its extraction
+* SA and SB see the 15 idle switches of the other columns and a run across the array, VPB and VPC
+* the run from the bias, the gate lines the run from rm_sactl, and DOUT the run to the controller.
 xcsa SA VSS cparasitic c=20f
 xcsb SB VSS cparasitic c=20f
 xcvpb VPB VSS cparasitic c=15f

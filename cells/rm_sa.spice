@@ -16,15 +16,15 @@ XPGB GB LAT SB VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, PMOS side barely condu
 * shunt sources, on the nodes in precharge and evaluate
 * They carry about half of the read current, so the loads see only the rest and their mismatch counts for less.
 * In the latch each one is parked on VSS, which keeps its stacked mirror from collapsing when a node swings to VDD.
-XMSA1 MSA1 VPB VDD VDD sg13_lv_pmos w=25u l=1u ng=25 ; stacked pair, 25 reference fingers of current
-XMSA2 MSA VPB MSA1 VDD sg13_lv_pmos w=25u l=1u ng=25 ; stacked pair, 25 reference fingers of current
-XCSA USA VPC MSA VDD sg13_lv_pmos w=25u l=0.5u ng=25 ; reference current density
+XMSA1 MSA1 VPB VDD VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, half the reference fingers
+XMSA2 MSA VPB MSA1 VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, half the reference fingers
+XCSA USA VPC MSA VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; reference current density
 XSSA SA LAT USA VDD sg13_lv_pmos w=2u l=0.13u ; 0.2 V drop at ss_cold, where SA gives it little gate drive
 XDSA VSS LAT_N USA VDD sg13_lv_pmos w=2u l=0.13u ; parks the shunt in the latch
 
-XMSB1 MSB1 VPB VDD VDD sg13_lv_pmos w=25u l=1u ng=25 ; stacked pair, 25 reference fingers of current
-XMSB2 MSB VPB MSB1 VDD sg13_lv_pmos w=25u l=1u ng=25 ; stacked pair, 25 reference fingers of current
-XCSB USB VPC MSB VDD sg13_lv_pmos w=25u l=0.5u ng=25 ; reference current density
+XMSB1 MSB1 VPB VDD VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, half the reference fingers
+XMSB2 MSB VPB MSB1 VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, half the reference fingers
+XCSB USB VPC MSB VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; reference current density
 XSSB SB LAT USB VDD sg13_lv_pmos w=2u l=0.13u ; 0.2 V drop at ss_cold, where SB gives it little gate drive
 XDSB VSS LAT_N USB VDD sg13_lv_pmos w=2u l=0.13u ; parks the shunt in the latch
 
@@ -36,10 +36,10 @@ XNEG GA EQ GB VSS sg13_lv_nmos w=1u l=0.13u ; clears the held gates
 * latch
 XNLA SA SB TAIL VSS sg13_lv_nmos w=4u l=1u ; area for offset, off in evaluate
 XNLB SB SA TAIL VSS sg13_lv_nmos w=4u l=1u ; area for offset, off in evaluate
-XNT TAIL LAT VSS VSS sg13_lv_nmos w=4u l=0.13u ; fast pull to ground
-XPH HEAD LAT_N VDD VDD sg13_lv_pmos w=2u l=0.13u ; low drop for the PMOS pair
-XPLA SA SB HEAD VDD sg13_lv_pmos w=2u l=0.5u ; restores the high side, area for offset
-XPLB SB SA HEAD VDD sg13_lv_pmos w=2u l=0.5u ; restores the high side, area for offset
+XNT TAIL LAT VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast pull to ground
+XPH HEAD LAT_N VDD VDD sg13_lv_pmos w=4u l=0.13u ; low drop for the PMOS pair
+XPLA SA SB HEAD VDD sg13_lv_pmos w=4u l=0.5u ; carries regeneration at ss_cold, area for offset
+XPLB SB SA HEAD VDD sg13_lv_pmos w=4u l=0.5u ; carries regeneration at ss_cold, area for offset
 
 * injection
 * The steering pair sits between mirror and cascode, so both cascodes of both sides stay on SA and SB
@@ -83,18 +83,18 @@ XHB2 GB2 DUMP_B2_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; cascode off while dumpe
 
 * outputs
 * XA is pulled up from SB, so it only rises once SB sits a PMOS threshold above SA, whatever the common mode.
-XPOA XA SA SB VDD sg13_lv_pmos w=0.5u l=0.13u ; fires on the differential
+XPOA XA SA SB VDD sg13_lv_pmos w=1u l=0.13u ; fires on the differential
 XNOA XA SA VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak hold-down at static level
-XPYA YA XA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; buffer
-XNYA YA XA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; buffer
-XPZA DOUT YA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; drives 20 fF
-XNZA DOUT YA VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; drives 20 fF
+XPYA YA XA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; buffer
+XNYA YA XA VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; buffer
+XPZA DOUT YA VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 20 fF and its wiring
+XNZA DOUT YA VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; drives 20 fF and its wiring
 
-XPOB XB SB SA VDD sg13_lv_pmos w=0.5u l=0.13u ; fires on the differential
+XPOB XB SB SA VDD sg13_lv_pmos w=1u l=0.13u ; fires on the differential
 XNOB XB SB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak hold-down at static level
-XPYB YB XB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; buffer
-XNYB YB XB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; buffer
-XPZB DOUTB YB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; drives 20 fF
-XNZB DOUTB YB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; drives 20 fF
+XPYB YB XB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; buffer
+XNYB YB XB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; buffer
+XPZB DOUTB YB VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 20 fF and its wiring
+XNZB DOUTB YB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; drives 20 fF and its wiring
 
 .ends rm_sa

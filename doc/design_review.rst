@@ -238,8 +238,10 @@ extracted where the README says so.
      - serious
      - Trips relative to the same sample's no-threshold trip, every device mismatched
        but the read cell. Five samples at each corner's own temperature fit the run
-       budget. The sampled threshold sigma is near 8% of t, most of it from the
-       3 by 3 replica arrays.
+       budget. In scratch runs of the threshold bench the five samples spread the
+       high-range trip with a sigma of 1.5 to 1.8 mV. Arithmetic on the kit's
+       mismatch figures puts most of that on the 3 by 3 replica arrays, which is not
+       yet split out by a run.
      - Project rows ``threshold_mismatch_low_p``, ``_low_n``, ``_high_p`` and
        ``_high_n``.
    * - FR-5
