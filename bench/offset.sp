@@ -13,6 +13,7 @@ Vgb vg vgb0 0
 set num_threads=1
 let trip_lo = -20m
 let trip_hi = 20.1m
+let trip_steps = 10
 let trip_tstep = 100p
 let trip_tstop = 17.5n
 .include trip_search.inc

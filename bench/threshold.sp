@@ -18,61 +18,67 @@ let trip_tstop = 17.5n
 alter vpth_sel dc = 0
 alter vnth_sel dc = 0
 alter vrange_sel dc = 0
+let trip_steps = 10
 let trip_lo = -20m
 let trip_hi = 20.1m
 .include trip_search.inc
 set trip_none = $&trip
 let offset_mv = trip * 1000
 print offset_mv
+let balance_start = trip
+.include balance_search.inc
+set balance_none = $&balance
 
-* The p and n searches are bracketed about the same run's no-threshold trip, so mismatch samples fit.
-* Each trip is followed by the static balance point of a held evaluate at the same setting.
+* Each setting first finds the static balance point of a held evaluate. Its trip search is then
+* bracketed 3 mV either side of the same shift from the no-threshold trip, seven steps to 0.05 mV,
+* which holds for mismatch samples too because the latch's own offset is common to both trips.
+let trip_steps = 7
 
 * low range, p read
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
 alter vrange_sel dc = 0
-let trip_lo = $trip_none - 10m
-let trip_hi = $trip_none + 40m
-.include trip_search.inc
-set low_p_trip = $&trip
-let balance_start = trip
+let balance_start = $balance_none + 10m
 .include balance_search.inc
 set low_p_balance = $&balance
+let trip_lo = $trip_none + $low_p_balance - $balance_none - 3m
+let trip_hi = trip_lo + 6m
+.include trip_search.inc
+set low_p_trip = $&trip
 
 * low range, n read
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-let trip_lo = $trip_none - 40m
-let trip_hi = $trip_none + 10m
-.include trip_search.inc
-set low_n_trip = $&trip
-let balance_start = trip
+let balance_start = $balance_none - 10m
 .include balance_search.inc
 set low_n_balance = $&balance
+let trip_lo = $trip_none + $low_n_balance - $balance_none - 3m
+let trip_hi = trip_lo + 6m
+.include trip_search.inc
+set low_n_trip = $&trip
 
 * high range, p read
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
 alter vrange_sel dc = 1
-let trip_lo = $trip_none - 10m
-let trip_hi = $trip_none + 40m
-.include trip_search.inc
-set high_p_trip = $&trip
-let balance_start = trip
+let balance_start = $balance_none + 20m
 .include balance_search.inc
 set high_p_balance = $&balance
+let trip_lo = $trip_none + $high_p_balance - $balance_none - 3m
+let trip_hi = trip_lo + 6m
+.include trip_search.inc
+set high_p_trip = $&trip
 
 * high range, n read
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-let trip_lo = $trip_none - 40m
-let trip_hi = $trip_none + 10m
-.include trip_search.inc
-set high_n_trip = $&trip
-let balance_start = trip
+let balance_start = $balance_none - 20m
 .include balance_search.inc
 set high_n_balance = $&balance
+let trip_lo = $trip_none + $high_n_balance - $balance_none - 3m
+let trip_hi = trip_lo + 6m
+.include trip_search.inc
+set high_n_trip = $&trip
 
 * absolute trips, relative trips and the transient trip against the static balance
 setplot const

@@ -1,5 +1,5 @@
 * trip search, included inside a .control block
-* Needs vectors trip_lo, trip_hi (dV bracket, V), trip_tstep, trip_tstop, sources vga and vgb
+* Needs vectors trip_lo, trip_hi (dV bracket, V), trip_steps, trip_tstep, trip_tstop, sources vga and vgb
 * carrying +dV/2 and -dV/2, and the latch nodes xread.sa and xread.sb. Each step is decided on the
 * sign of SA-SB at trip_tstop, about 2.5 ns into the latch. Leaves the trip point in vector trip.
 
@@ -9,7 +9,7 @@ let trip_high = trip_hi
 let trip_ones = 0
 let trip_zeros = 0
 let trip_done = 0
-repeat 10
+repeat $&trip_steps
   if trip_done = 0
     let trip_mid = (trip_low + trip_high) / 2
     let trip_half = trip_mid / 2

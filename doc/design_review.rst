@@ -237,9 +237,9 @@ extracted where the README says so.
        devices.
      - serious
      - Trips relative to the same sample's no-threshold trip, every device mismatched
-       but the read cell. Five samples at each corner's own temperature fit the run
-       budget. In scratch runs of the threshold bench the five samples spread the
-       high-range trip with a sigma of 1.5 to 1.8 mV. Arithmetic on the kit's
+       but the read cell. Three samples at each corner's own temperature fit the
+       run budget. In scratch runs of the threshold bench on the schematic, five
+       samples a corner spread the high-range trip with a sigma of 1.5 to 1.8 mV. Arithmetic on the kit's
        mismatch figures puts most of that on the 3 by 3 replica arrays, which is not
        yet split out by a run.
      - Project rows ``threshold_mismatch_low_p``, ``_low_n``, ``_high_p`` and

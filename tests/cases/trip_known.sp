@@ -16,6 +16,7 @@ Rlb sb 0 1meg
 set num_threads=1
 let trip_lo = -0.02
 let trip_hi = 0.02
+let trip_steps = 10
 let trip_tstep = 1e-10
 let trip_tstop = 1e-9
 .include ../../bench/trip_search.inc
