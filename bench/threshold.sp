@@ -14,25 +14,24 @@ set num_threads=1
 let trip_tstep = 100p
 let trip_tstop = 17.5n
 
-* no threshold
+* no threshold, bracketed about its static balance as in the offset bench
 alter vpth_sel dc = 0
 alter vnth_sel dc = 0
 alter vrange_sel dc = 0
-let trip_steps = 10
-let trip_lo = -20m
-let trip_hi = 20.1m
+let balance_start = 0
+.include balance_search.inc
+set balance_none = $&balance
+let trip_steps = 7
+let trip_lo = balance - 3.2m
+let trip_hi = balance + 3.25m
 .include trip_search.inc
 set trip_none = $&trip
 let offset_mv = trip * 1000
 print offset_mv
-let balance_start = trip
-.include balance_search.inc
-set balance_none = $&balance
 
 * Each setting first finds the static balance point of a held evaluate. Its trip search is then
 * bracketed 3 mV either side of the same shift from the no-threshold trip, seven steps to 0.05 mV,
 * which holds for mismatch samples too because the latch's own offset is common to both trips.
-let trip_steps = 7
 
 * low range, p read
 alter vpth_sel dc = 1
