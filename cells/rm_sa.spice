@@ -2,10 +2,10 @@
 .subckt rm_sa SA SB DOUT DOUTB EQ EQ_N LAT LAT_N INJ_A1_N DUMP_A1_N INJ_A2_N DUMP_A2_N INJ_B1_N DUMP_B1_N INJ_B2_N DUMP_B2_N VPB VPC VDD VSS
 
 * loads
-XPDA SA GA VDD VDD sg13_lv_pmos w=1.9u l=2.2u ; long for matching, SA near 0.45 V at ss_cold
-XPDB SB GB VDD VDD sg13_lv_pmos w=1.9u l=2.2u ; long for matching, SB near 0.45 V at ss_cold
-XPXA SA SB VDD VDD sg13_lv_pmos w=1.1u l=2.2u ; 0.58 of diode, DC gain near 3.5
-XPXB SB SA VDD VDD sg13_lv_pmos w=1.1u l=2.2u ; 0.58 of diode, DC gain near 3.5
+XPDA SA GA VDD VDD sg13_lv_pmos w=2.35u l=2.2u ; long for matching, SA near 0.45 V at ss_cold
+XPDB SB GB VDD VDD sg13_lv_pmos w=2.35u l=2.2u ; long for matching, SB near 0.45 V at ss_cold
+XPXA SA SB VDD VDD sg13_lv_pmos w=0.65u l=2.2u ; 0.28 of diode, DC gain near 3, so the stage settles within evaluate
+XPXB SB SA VDD VDD sg13_lv_pmos w=0.65u l=2.2u ; 0.28 of diode, DC gain near 3, so the stage settles within evaluate
 
 * diode switches, open in latch
 XNGA GA LAT_N SA VSS sg13_lv_nmos w=2u l=0.13u ; gate settles at ss_cold

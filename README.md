@@ -4,13 +4,19 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
 
 ```
  IREF ─► rm_bias ─ VG ────────────────────────────────┐ (cell gates)
-            └─ VPB, VPC (wide-swing cascode, 3:53 of the replica read current a unit)
+            └─ VPB, VPC (wide-swing cascode, 3:48 of the replica read current a unit)
                           │
  WL_EN[15:0] ─► rm_wldrv ×16 ─ WL ─► rm_cell ×16 ─ BLA, BLB ─► rm_colsw ─ SA, SB ─► rm_sa ─► DOUT
                                                                                   ▲
  PRE_N SAE CSEL_N P_TH N_TH RANGE ─► rm_sactl ─ gate lines ───────────────────────┘
  rm_ctrl (SystemVerilog): settling wait, enrolment, read-back, mask and value pins to an external NVM
 ```
+
+The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. The transient trip then lies within 0.1 mV of the balance point of a held evaluate, and the model can take t from DC quantities.
+
+The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair common-centroid and the SA and SB halves mirror images, and every rm_sa row is simulated on its C-only extraction.
+
+![rm_sa layout](doc/rm_sa_layout.png)
 
 ## Results
 
@@ -57,24 +63,25 @@ A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 n
 Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
-make demo    # one enrolment and read-back of two fixed-seed columns at typical, with their figures
-make test    # the project's own tests, the controller's bench, then signoff run on each configuration
+make demo    # draws rm_sa, then one enrolment and read-back of two fixed-seed columns at typical, with their figures
+make test    # the project's own tests, the controller's bench, the own rule script and the kit's KLayout LVS on rm_sa, then signoff run on each configuration
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
+`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. `make crossings` runs the crossings outside CI and rewrites `doc/crossings.md`.
 
-The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim plug-in for Icarus, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges every row of the specification on the project's own benches, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim plug-in for Icarus, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE` where it is set, else `python3`), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges every row of the specification on the project's own benches, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. signoff/rhombus_mark.toml holds the whole column, and signoff/rm_sa.toml holds the drawn amplifier's DRC, LVS and extraction with one row of its own.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and rm_column.spice, which joins them with estimated wire loads |
-| bench/ | ngspice decks of the benches, their shared includes, the column's d_cosim wrapper and its record parser |
+| cells/ | one SPICE subcircuit a block, and rm_column.spice, which joins them with estimated wire loads outside the drawn amplifier |
+| layout/ | the drawing script of rm_sa, the own rule script, the kit LVS wrapper and the layout plot |
+| bench/ | ngspice decks of the benches, their shared includes, the column's d_cosim wrapper and its record parser, and the crossings configuration and script |
 | logic/ | rm_ctrl and its self-checking Icarus bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes |
-| tests/ | tests of the measurement code, with their inputs in tests/cases |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, failure notes, the crossings record and the layout plot |
+| tests/ | tests of the measurement code and the rule script, their inputs in tests/cases, and the planted faults in tests/faults |
 
 ## Run time
 
