@@ -101,38 +101,48 @@ print low_p_static_mv low_n_static_mv high_p_static_mv high_n_static_mv
 print static_low_diff_mv static_high_diff_mv
 
 * injected charge over evaluate against the held-evaluate current, high range, each side at its trip
-* The A units carry the p read and the B units the n read, each through its two cascodes into SA or SB.
+* The read cell's differential current carries what the injection must balance, so its charge over
+* evaluate at the transient trip, against its held-evaluate value at the static balance times 10 ns,
+* shows a source that delivers less than its DC current. The cell stays a schematic block, so its
+* devices keep their names when the amplifier is extracted.
 alter vrange_sel dc = 1
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
-let charge_half = $high_p_trip / 2
+let charge_half = $high_p_balance / 2
 alter vga dc = $&charge_half
 alter vgb dc = $&charge_half
 alter veval_sel dc = 1
 op
-let charge_dc = @n.xread.xsa.xca1.nsg13_lv_pmos[ids] + @n.xread.xsa.xca2.nsg13_lv_pmos[ids]
+let charge_dc = @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 set charge_dc_a = $&charge_dc
 alter veval_sel dc = 0
-save @n.xread.xsa.xca1.nsg13_lv_pmos[ids] @n.xread.xsa.xca2.nsg13_lv_pmos[ids]
+let charge_half = $high_p_trip / 2
+alter vga dc = $&charge_half
+alter vgb dc = $&charge_half
+save @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 tran 50p 15n
-let charge_current = @n.xread.xsa.xca1.nsg13_lv_pmos[ids] + @n.xread.xsa.xca2.nsg13_lv_pmos[ids]
+let charge_current = @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 meas tran charge_a integ charge_current from=5n to=15n
 let charge_share_a = charge_a / ($charge_dc_a * 10n)
 set charge_share_a_value = $&charge_share_a
 
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-let charge_half = $high_n_trip / 2
+let charge_half = $high_n_balance / 2
 alter vga dc = $&charge_half
 alter vgb dc = $&charge_half
 alter veval_sel dc = 1
+save all
 op
-let charge_dc = @n.xread.xsa.xcb1.nsg13_lv_pmos[ids] + @n.xread.xsa.xcb2.nsg13_lv_pmos[ids]
+let charge_dc = @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xma.nsg13_lv_nmos[ids]
 set charge_dc_b = $&charge_dc
 alter veval_sel dc = 0
-save @n.xread.xsa.xcb1.nsg13_lv_pmos[ids] @n.xread.xsa.xcb2.nsg13_lv_pmos[ids]
+let charge_half = $high_n_trip / 2
+alter vga dc = $&charge_half
+alter vgb dc = $&charge_half
+save @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 tran 50p 15n
-let charge_current = @n.xread.xsa.xcb1.nsg13_lv_pmos[ids] + @n.xread.xsa.xcb2.nsg13_lv_pmos[ids]
+let charge_current = @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xma.nsg13_lv_nmos[ids]
 meas tran charge_b integ charge_current from=5n to=15n
 let charge_share_b = charge_b / ($charge_dc_b * 10n)
 let inj_charge_pct = 100 * min($charge_share_a_value, charge_share_b)

@@ -155,7 +155,8 @@ CRITICAL = ("SA", "SB")
 # output chain, on minimum devices
 CHAIN = ("XA", "XB", "YA", "YB", "DOUT", "DOUTB")
 # pairs whose halves meet on whole tracks in each channel, with no column on the far side
-WHOLE = CRITICAL + ("GA", "GB")
+# GA and GB keep crossed pairs: on whole tracks they would lie at two heights beside SA and SB.
+WHOLE = CRITICAL
 # Output stages drawn upside down, with gate up and strips down. Turning every other stage lets XA
 # and DOUT meet their next gates in the channels beside the wells' edge instead of crossing two rows.
 FLIPPED = ("XNYA", "XNYB", "XPOA", "XPOB", "XPZA", "XPZB")
@@ -513,14 +514,13 @@ def route(rows, mirror, reach):
                 unit = [[segment]]
             elif net in WHOLE and ((net, "R") in segments or (partner, "L") in segments):
                 # A whole track of A and one of B replace the crossed pair, with an empty track
-                # between them for the latch nodes.
+                # between them.
                 first, second = sorted((net, partner))
                 if (channel.index, first) not in lower:
                     first, second = second, first
                 tracks = [[(first, "W")] + [(first, side) for side in "LR" if (first, side) in segments],
                           [(second, "W")] + [(second, side) for side in "LR" if (second, side) in segments]]
-                if net in CRITICAL:
-                    tracks.insert(1, [])
+                tracks.insert(1, [])
                 members = {seg for track in tracks for seg in track}
                 rank = 0 if not members & above else (2 if not members & below else 1)
                 channel.units.append((rank, 0, weight(channel, members, rank), sorted(members)[0], tracks))
@@ -590,6 +590,21 @@ def route(rows, mirror, reach):
             for net, partner in channel.jumpers:
                 tracks += [[(net, "J")], [(partner, "J")], [shield]]
             channel.units.append((1.5, 0, 0, shield, tracks))
+
+    # The latch nodes lie between two tracks of the region's supply, one empty track away on each
+    # side, so that every other net of the channel meets SA and SB only beyond a shield.
+    for channel in channels:
+        shield = (channel.supply, "F")
+        units = []
+        for rank, half, count, key, tracks in channel.units:
+            if any(net in CRITICAL for track in tracks for net, _ in track):
+                levels.setdefault(shield, set()).add(2 * channel.index)
+                tracks = [[shield], []] + tracks + [[], [shield]]
+            units.append((rank, half, count, key, tracks))
+        # shield tracks take the supply's stubs
+        if len(units) > 1 and any(unit[-1][0] == [shield] and len(unit[-1]) > 1 for unit in units):
+            units = [unit for unit in units if unit[-1] != [[shield]]]
+        channel.units = units
 
     # columns
     columns = {}
@@ -687,7 +702,7 @@ def route(rows, mirror, reach):
 def assign(units, channel, columns):
     """Tracks packed left edge first. A unit sits above every unit placed before it that it meets in x,
     so stubs keep the order that the unit list gives them, and units apart in x share a track."""
-    track_of, shields, taken, kept, placed, full = {}, [], {}, {}, [], set()
+    track_of, shields, taken, placed, full = {}, [], {}, [], set()
 
     def meets(first, second):
         return any(low < other_high + SHARE and other_low < high + SHARE
@@ -698,14 +713,8 @@ def assign(units, channel, columns):
         spans = [[span for segment in track for span in reach_of(channel, columns, segment, block)]
                  for track in unit]
         reach = [span for track in spans for span in track]
-        critical = any(net in CRITICAL for track in unit for net, _ in track)
         position = max([top + 1 for other, top in placed if meets(reach, other)] + [0])
-        while True:
-            lanes = range(position, position + len(unit))
-            sides = (position - 1, position + len(unit)) if critical else ()
-            if all(not meets(reach, taken.get(lane, []) + kept.get(lane, [])) for lane in lanes) \
-                    and all(not meets(reach, taken.get(lane, [])) for lane in sides):
-                break
+        while any(meets(reach, taken.get(lane, [])) for lane in range(position, position + len(unit))):
             position += 1
         for offset, (track, span) in enumerate(zip(unit, spans)):
             for segment in track:
@@ -716,10 +725,7 @@ def assign(units, channel, columns):
             taken.setdefault(position + offset, []).extend(span)
             if block:
                 full.update(position + offset for net, _ in track if net in SUPPLIES.values())
-        if critical:
-            for lane in (position - 1, position + len(unit)):
-                kept.setdefault(lane, []).extend(reach)
-        placed.append((reach, position + len(unit) - 1 + critical))
+        placed.append((reach, position + len(unit) - 1))
     return track_of, shields, full
 
 
@@ -823,6 +829,14 @@ def build(kit, devices, ports):
     def track_y(channel, segment):
         return channel.y + channel.track_of[segment] * TRACK
 
+    def stub_end(channel, net, target, rising):
+        # Where SA and SB lie on two tracks, every stub of either runs across both, so that the
+        # stubs of SA and of SB end at the same heights and meet the shields alike.
+        if net in channel.whole:
+            ys = [track_y(channel, (one, "W")) for one in (net, mirror[net])]
+            return max(ys) if rising else min(ys)
+        return target
+
     landings = {}
 
     # devices with their gate contacts and stubs
@@ -860,14 +874,15 @@ def build(kit, devices, ports):
                 channel = channels[index + 1] if piece.flipped else channels[index]
                 net = piece.nets["g"]
                 target = track_y(channel, (net, "F" if mirror[net] == net else ("L" if piece.x < 0 else "R")))
-                rect("M1", gate_x - STRIP // 2, target, gate_x + STRIP // 2, pad_near)
+                end = stub_end(channel, net, target, piece.flipped)
+                rect("M1", gate_x - STRIP // 2, end, gate_x + STRIP // 2, pad_near)
                 landings.setdefault(target, []).append(gate_x)
             channel = channels[index] if piece.flipped else channels[index + 1]
             for strip, net in piece.strips():
                 x = strip.center().x
                 target = track_y(channel, (net, "F" if mirror[net] == net else ("L" if x < 0 else "R")))
                 start = strip.bottom + 10 if piece.flipped else strip.top - 10
-                rect("M1", x - STRIP // 2, start, x + STRIP // 2, target)
+                rect("M1", x - STRIP // 2, start, x + STRIP // 2, stub_end(channel, net, target, not piece.flipped))
                 landings.setdefault(target, []).append(x)
 
         if kinds[row] == "p" and pieces:

@@ -62,3 +62,12 @@ The offset was 2.06 mV at ss_cold over 30 samples. Scratch runs of the offset be
 1. Shunts at 25 reference fingers a side (about half the read current), loads 3 um long: 1.40 mV, but the read cycle reached 20.07 ns and one trip read stayed balanced 2.5 ns into the latch.
 2. The same with 2.2 um loads: 1.54 mV, read cycle 19.64 ns. This is the circuit now.
 3. Column switch 0.26 um long as well: 1.47 mV, read cycle 19.71 ns, but one sample's operating point failed to converge, so it was not kept.
+
+## Noise at decision above 1 mV after the load change
+With the shunts at half the read current the loads carried less current, so the first stage's DC gain rose from 3.3 to about 6 while its gain at the decision stayed near 2. The noise bench refers the settled output noise through the decision gain, and the first CI run with the drawn amplifier gave 1.37 mV at ff_hot and 1.19 mV at tt. The loads were resized to 2.35 um diode and 0.65 um cross-coupled devices for a DC gain near 3, which gave 0.89 mV at ff_hot and 0.69 mV at ss_cold in `signoff sim` runs of the noise bench.
+
+## Latch too slow once drawn
+The first drawing put 49.6 fF of wiring on SA and on SB, and the amplifier's own decision time went from 3.09 ns on the schematic to 4.54 ns at ss_cold against 4.5 ns. The PMOS latch went to 4 um with a 4 um head and a 6 um tail, the output chain was doubled, and the routing was rebuilt around SA and SB (25.8 fF each), which gave 3.06 ns extracted at ss_cold.
+
+## Dynamic offset on the extraction
+The first CI run on the extraction put the transient trips 1.0 to 2.9 mV away from the static balance, where the schematic gave under 0.1 mV. The extraction showed switching nets coupling unequally into SA and SB (LAT_N 1.56 against 1.81 fF, LAT 0.32 against 0.50 fF, HEAD 1.07 against 0.68 fF, EQ 0.45 against 0.25 fF), where shared nets cross the axis of the mirrored halves.
