@@ -284,3 +284,40 @@ extracted where the README says so.
        long. Three attempts are recorded in ``doc/failures.md``. The stretch row
        stays missed at ss_cold.
      - Offset rows on the extraction.
+
+Found on the drawn amplifier
+----------------------------
+
+These cases came up when rm_sa was drawn and its extraction simulated. The
+failure notes give the figures of each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - EX-1
+     - The first drawing put 49.6 fF of wiring on SA and SB and the amplifier decided
+       in 4.54 ns at ss_cold against 4.5 ns.
+     - serious
+     - Routing rebuilt around SA and SB, PMOS latch, head, tail and output chain
+       enlarged.
+     - ``sae_to_dout`` row of ``signoff/rm_sa.toml``; read row.
+   * - EX-2
+     - Switching nets coupled unequally into SA and SB (up to 0.38 fF), which gave a
+       systematic dynamic offset near 1 mV and static differences of 1 to 2.9 mV.
+     - serious
+     - Supply shields on both sides of the SA and SB tracks and mirrored stub ends,
+       every coupling pair within 0.009 fF in the extraction.
+     - ``static_threshold_low`` and ``static_threshold_high`` on the extraction.
+   * - EX-3
+     - Device probes on rm_sa do not exist in its extraction, because the devices
+       are renumbered.
+     - moderate
+     - The injected charge is measured on the read cell, which stays a schematic
+       block.
+     - ``injection_charge`` row.

@@ -25,7 +25,8 @@ def record(p_reads, n_reads, read_back, stop_after=None):
     return "\n".join(lines) + "\n"
 
 
-# 10 marked cells, two of them (3 and 7) read back wrong, 6 ones in read-back
+# 12 marked cells (2, 5, 9 and 12 unmarked), three of them (3, 7 and 8) read back
+# wrong, 6 ones in read-back
 P_READS = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 0]
 N_READS = [1, 0, 0, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 1, 0, 0]
 READ_BACK = [1, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0]
