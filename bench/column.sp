@@ -64,8 +64,8 @@ xcol wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 wl_en8 wl_en9 wl_en
 
 .control
 set num_threads=1
-tran 100p 1400n
-meas tran vg_end find v(xcol.vg) at=1390n
+tran 100p 1800n
+meas tran vg_end find v(xcol.vg) at=1790n
 let vg_mv = vg_end * 1000
 print vg_mv
 

@@ -13,13 +13,14 @@ Vgb vg vgb0 0
 set num_threads=1
 
 * The static balance of a held evaluate carries every mismatch but the latch's, whose share is
-* near 0.7 mV sigma, so the search brackets 3.2 mV either side of it, seven steps to 0.05 mV.
+* near 0.7 mV sigma. On the extraction the transient trip of one sample in thirty lay more than
+* 3.2 mV from its balance, so the search brackets 6.4 mV either side of it, eight steps to 0.05 mV.
 * The bracket is a little longer above, so that no step of a symmetric read lands on its balance.
 let balance_start = 0
 .include balance_search.inc
-let trip_lo = balance - 3.2m
-let trip_hi = balance + 3.25m
-let trip_steps = 7
+let trip_lo = balance - 6.4m
+let trip_hi = balance + 6.45m
+let trip_steps = 8
 let trip_tstep = 100p
 let trip_tstop = 17.5n
 .include trip_search.inc

@@ -21,9 +21,9 @@ alter vrange_sel dc = 0
 let balance_start = 0
 .include balance_search.inc
 set balance_none = $&balance
-let trip_steps = 7
-let trip_lo = balance - 3.2m
-let trip_hi = balance + 3.25m
+let trip_steps = 8
+let trip_lo = balance - 6.4m
+let trip_hi = balance + 6.45m
 .include trip_search.inc
 set trip_none = $&trip
 let offset_mv = trip * 1000

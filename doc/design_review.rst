@@ -321,3 +321,34 @@ failure notes give the figures of each attempt.
      - The injected charge is measured on the read cell, which stays a schematic
        block.
      - ``injection_charge`` row.
+   * - EX-4
+     - On the extraction the column marked 16 of 16 cells in five of six runs, and the
+       sf, 1.08 V, -20 C crossing read back 2 marked cells wrong on the schematic. The
+       controller switched the threshold select between the two reads of a cell, and a
+       unit switched on takes about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate
+       down to VPC through its 0.3 um NMOS switch.
+     - serious
+     - rm_ctrl reads all cells with the p threshold, then all with the n threshold, and
+       holds each new select in precharge for 40 cycles (200 ns) before the first read.
+       Wider gate switches and a stronger VPC branch were tried and were not enough
+       (failure notes).
+     - ``column_marked`` and ``column`` rows at every corner; the controller bench checks
+       the 40-cycle steady select before every evaluate.
+   * - EX-5
+     - Three of 90 offset searches on the extraction found their trip outside the
+       3.2 mV bracket about the static balance, so the offset row gave no value.
+     - moderate
+     - The offset and no-threshold searches bracket 6.4 mV either side, eight steps.
+     - ``offset_sigma`` row.
+   * - EX-6
+     - On the extraction the common mode at the start of evaluate lies 66 mV from its
+       held level at ff_hot, and the transient trip lies 1.95 mV above the static
+       balance on the high range at ss_cold.
+     - serious
+     - *open*: the first stage's common-mode time constant (about 4.6 ns at ff_hot) is
+       close to the precharge time, and at ss_cold the stage is not settled at the end
+       of evaluate. Holding the latch's tail and head in precharge gave 57 mV in a
+       scratch run and was not kept.
+     - ``read_common_mode``, ``static_threshold_low`` and ``static_threshold_high``
+       rows; ``signoff/pending``.
+

@@ -1,13 +1,20 @@
 `timescale 1ns/1ps
 
 // Enrolment and read-back sequencer for one rhombus-mark column.
-// After start we hold the column in precharge for SETTLE_CYCLES clocks so the bias can settle,
-// then read every cell twice, with the p threshold and then the n threshold, and write the NVM
-// a mask bit (set when the two reads agree) with the p read as the value. We then read every cell
-// once more at no threshold, report each bit on the key port, raise done and park in precharge.
+// After start we hold the column in precharge for SETTLE_CYCLES clocks so the bias can settle, with
+// the p threshold already selected. We then read every cell with the p threshold, select the n
+// threshold and wait SWITCH_CYCLES in precharge, read every cell with the n threshold and write the
+// NVM a mask bit (set when the two reads agree) with the p read as the value. After one more wait
+// with no threshold we read every cell once more, report each bit on the key port, raise done and
+// park in precharge.
+//
+// The threshold select changes only between passes, never between two reads: a source that is
+// switched on needs its cascode gate and mirror drain to settle, which takes about 150 ns at ss,
+// 1.08 V, -20 C, far longer than one precharge.
 
 module rm_ctrl #(
     parameter int SETTLE_CYCLES = 64,
+    parameter int SWITCH_CYCLES = 40,
     parameter int CELLS         = 16,
     parameter int COLUMNS       = 1
 ) (
@@ -46,7 +53,8 @@ module rm_ctrl #(
     output logic               done
 );
 
-    localparam int SETTLE_WIDTH = (SETTLE_CYCLES > 1) ? $clog2(SETTLE_CYCLES) : 1;
+    localparam int WAIT_CYCLES  = (SETTLE_CYCLES > SWITCH_CYCLES) ? SETTLE_CYCLES : SWITCH_CYCLES;
+    localparam int SETTLE_WIDTH = (WAIT_CYCLES > 1) ? $clog2(WAIT_CYCLES) : 1;
 
     // Row 0 is enabled for the last WARM_CYCLES of the wait. With no word line the amplifier nodes rise
     // towards VDD, and the first read would start its evaluate far above the static level.
@@ -60,6 +68,13 @@ module rm_ctrl #(
         FINISHED
     } mode_t;
 
+    // the threshold of the pass under way, or of the pass that the wait leads to
+    typedef enum logic [1:0] {
+        PASS_P,
+        PASS_N,
+        PASS_KEY
+    } pass_t;
+
     typedef enum logic [1:0] {
         PRECHARGE,
         EVALUATE_FIRST,
@@ -70,10 +85,10 @@ module rm_ctrl #(
     mode_t                   mode, mode_next;
     phase_t                  phase, phase_next;
     logic [7:0]              addr, addr_next;
-    logic                    n_read, n_read_next;
+    pass_t                   pass, pass_next;
     logic [SETTLE_WIDTH-1:0] settle_count, settle_next;
     logic                    range_hold;
-    logic                    p_bit;
+    logic [CELLS-1:0]        p_bits;
 
     logic last_cell;
     logic reading;
@@ -90,23 +105,27 @@ module rm_ctrl #(
         mode_next   = mode;
         phase_next  = phase;
         addr_next   = addr;
-        n_read_next = n_read;
+        pass_next   = pass;
         settle_next = settle_count;
 
         case (mode)
             IDLE: begin
                 if (start) begin
                     mode_next   = SETTLE;
+                    pass_next   = PASS_P;
                     settle_next = SETTLE_WIDTH'(SETTLE_CYCLES - 1);
                 end
             end
 
             SETTLE: begin
                 if (settle_count == '0) begin
-                    mode_next   = ENROL;
-                    phase_next  = PRECHARGE;
-                    addr_next   = '0;
-                    n_read_next = 1'b0;
+                    if (pass == PASS_KEY) begin
+                        mode_next = READBACK;
+                    end else begin
+                        mode_next = ENROL;
+                    end
+                    phase_next = PRECHARGE;
+                    addr_next  = '0;
                 end else begin
                     settle_next = settle_count - 1'b1;
                 end
@@ -115,14 +134,17 @@ module rm_ctrl #(
             ENROL: begin
                 phase_next = phase_t'(phase + 2'd1);
                 if (phase == LATCH) begin
-                    n_read_next = ~n_read;
-                    if (n_read) begin
-                        if (last_cell) begin
-                            mode_next = READBACK;
-                            addr_next = '0;
+                    if (last_cell) begin
+                        mode_next   = SETTLE;
+                        if (pass == PASS_P) begin
+                            pass_next = PASS_N;
                         end else begin
-                            addr_next = addr + 8'd1;
+                            pass_next = PASS_KEY;
                         end
+                        settle_next = SETTLE_WIDTH'(SWITCH_CYCLES - 1);
+                        addr_next   = '0;
+                    end else begin
+                        addr_next = addr + 8'd1;
                     end
                 end
             end
@@ -153,14 +175,14 @@ module rm_ctrl #(
             mode         <= IDLE;
             phase        <= PRECHARGE;
             addr         <= '0;
-            n_read       <= 1'b0;
+            pass         <= PASS_P;
             settle_count <= '0;
             range_hold   <= 1'b0;
         end else begin
             mode         <= mode_next;
             phase        <= phase_next;
             addr         <= addr_next;
-            n_read       <= n_read_next;
+            pass         <= pass_next;
             settle_count <= settle_next;
             if (mode == IDLE && start) begin
                 range_hold <= range_sel;
@@ -184,7 +206,8 @@ module rm_ctrl #(
             // leave the sense amplifier together when the next read starts.
             if (reading_next) begin
                 wl_en <= 16'd1 << addr_next[3:0];
-            end else if (mode_next == SETTLE && settle_next < SETTLE_WIDTH'(WARM_CYCLES)) begin
+            end else if (mode_next == SETTLE && (pass_next != PASS_P || settle_next < SETTLE_WIDTH'(WARM_CYCLES))) begin
+                // the waits between passes keep row 0 on throughout, so the nodes stay at their level
                 wl_en <= 16'd1;
             end else begin
                 wl_en <= '0;
@@ -194,8 +217,9 @@ module rm_ctrl #(
             end
             pre_n <= reading_next && phase_next != PRECHARGE;
             sae   <= reading_next && phase_next == LATCH;
-            p_th  <= (mode_next == ENROL) && !n_read_next;
-            n_th  <= (mode_next == ENROL) && n_read_next;
+            // selected through the wait before each pass, so the sources settle before its first read
+            p_th  <= (mode_next == SETTLE || mode_next == ENROL) && pass_next == PASS_P;
+            n_th  <= (mode_next == SETTLE || mode_next == ENROL) && pass_next == PASS_N;
             range <= range_hold;
             done  <= (mode_next == FINISHED);
         end
@@ -204,7 +228,7 @@ module rm_ctrl #(
     // decisions, sampled on the edge that ends the latch phase
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            p_bit              <= 1'b0;
+            p_bits             <= '0;
             decision_valid     <= 1'b0;
             decision_addr      <= '0;
             decision_threshold <= '0;
@@ -218,7 +242,7 @@ module rm_ctrl #(
             key_bit            <= 1'b0;
         end else begin
             decision_valid <= sample;
-            nvm_we         <= sample && (mode == ENROL) && n_read;
+            nvm_we         <= sample && (mode == ENROL) && pass == PASS_N;
             key_valid      <= sample && (mode == READBACK);
 
             if (sample) begin
@@ -227,14 +251,14 @@ module rm_ctrl #(
                 decision_bit       <= dout;
             end
 
-            if (sample && mode == ENROL && !n_read) begin
-                p_bit <= dout;
+            if (sample && mode == ENROL && pass == PASS_P) begin
+                p_bits[addr] <= dout;
             end
 
-            if (sample && mode == ENROL && n_read) begin
+            if (sample && mode == ENROL && pass == PASS_N) begin
                 nvm_addr  <= addr;
-                nvm_mask  <= (dout == p_bit);
-                nvm_value <= p_bit;
+                nvm_mask  <= (dout == p_bits[addr]);
+                nvm_value <= p_bits[addr];
             end
 
             if (sample && mode == READBACK) begin

@@ -4,6 +4,7 @@
 module tb_rm_ctrl;
 
     localparam int SETTLE_CYCLES = 64;
+    localparam int SWITCH_CYCLES = 40;
     localparam int CELLS         = 16;
 
     logic        clk = 1'b0;
@@ -34,6 +35,7 @@ module tb_rm_ctrl;
 
     rm_ctrl #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
+        .SWITCH_CYCLES(SWITCH_CYCLES),
         .CELLS(CELLS)
     ) dut (.*);
 
@@ -70,7 +72,15 @@ module tb_rm_ctrl;
     int  selected_row = -1;
     bit  answer;
 
+    // the threshold select and range stay put through a wait before every read
+    realtime select_changed = 0;
+
+    always @(p_th or n_th or range) select_changed = $realtime;
+
     always @(posedge pre_n) begin
+        check($realtime - select_changed >= 5.0 * SWITCH_CYCLES,
+              $sformatf("threshold select steady for %0d cycles before evaluate (%0.1f ns)",
+                        SWITCH_CYCLES, $realtime - select_changed));
         selected_row = -1;
         for (int row = 0; row < 16; row++) begin
             if (wl_en[row]) selected_row = row;
@@ -176,14 +186,14 @@ module tb_rm_ctrl;
                 @(posedge done);
             end
             begin
-                repeat (SETTLE_CYCLES + 60 * CELLS) @(posedge clk);
+                repeat (SETTLE_CYCLES + 2 * SWITCH_CYCLES + 60 * CELLS) @(posedge clk);
                 check(1'b0, "done within the expected time");
             end
         join_any
         disable fork;
 
-        check(cycles_since_start == SETTLE_CYCLES + 12 * CELLS, $sformatf(
-              "done after settle and 48 reads (%0d cycles)", cycles_since_start));
+        check(cycles_since_start == SETTLE_CYCLES + 2 * SWITCH_CYCLES + 12 * CELLS, $sformatf(
+              "done after settle, two threshold waits and 48 reads (%0d cycles)", cycles_since_start));
 
         // the last strobes are registered on the edge that raises done
         repeat (2) @(negedge clk);

@@ -71,3 +71,17 @@ The first drawing put 49.6 fF of wiring on SA and on SB, and the amplifier's own
 
 ## Dynamic offset on the extraction
 The first CI run on the extraction put the transient trips 1.0 to 2.9 mV away from the static balance, where the schematic gave under 0.1 mV. The extraction showed switching nets coupling unequally into SA and SB (LAT_N 1.56 against 1.81 fF, LAT 0.32 against 0.50 fF, HEAD 1.07 against 0.68 fF, EQ 0.45 against 0.25 fF), where shared nets cross the axis of the mirrored halves.
+The shields on both sides of the SA and SB tracks and mirrored stub ends brought every coupling pair within 0.009 fF in the extraction. The CI run on commit 6f8996f then gave 0.30 mV (low range) and 0.91 mV (high range) between the transient trip and the static balance at tt and at most 0.59 mV at ff_hot, but 0.73 and 1.95 mV at ss_cold, -20 C, against 0.5 and 1 mV. At ss_cold the first stage is not settled at the end of evaluate, and the cell current, which enters through the column switch and the bitline, and the injected current, which enters SA and SB directly, have not reached the same share of their final value. The static_threshold rows stay open with these figures.
+
+## Every cell marked in the column on the extraction
+The CI run on commit 6f8996f marked 16 of 16 cells in five of the six column runs (15 in the sixth), where the schematic had marked 7 to 9, and the sf, 1.08 V, -20 C crossing on the schematic had read back 2 of 15 marked cells wrong. The controller changed the threshold select between the two reads of each cell. A unit that is switched on must pull its cascode gate from VDD down to VPC through a 0.3 um NMOS whose gate drive at VPC is close to its threshold, and the gate charge of the two units pumps VPC up by 50 to 70 mV, which weakens that NMOS further. A scratch copy of the tt column run, 445 ns, with the switch of p and n reads recorded: the p and n reads of a cell differed by about 1 mV at SA-SB, where 20 mV of threshold should move it by some 40 mV. Three attempts:
+1. Gate switches 2 um wide, in the extracted netlist of the scratch copy: VPC rose to 0.70 V and the cascode gates stayed 0.3 to 0.5 V above it to the end of evaluate.
+2. The same with the VPC branch of rm_bias eight times stronger: the rising DUMP line kicked each gate to 1.5 V, and the gates reached VPC only 8 ns into evaluate. The p and n reads of a cell still differed by under 10 mV at SA-SB.
+3. The threshold select held between reads. A scratch run of the read path at ss, 1.08 V, -20 C, held in precharge with the select switched once, put the cascode gates within 17 mV of VPC after 80 ns and settled at 130 ns. rm_ctrl now reads every cell with the p threshold, waits 40 cycles (200 ns) with the n threshold selected, reads every cell with it, and waits 40 cycles more before the read-back. This is the circuit now, and a steady select for 200 ns before a read is part of the macro's timing. The column bench runs 400 ns longer.
+
+## Offset search outside its bracket on the extraction
+The offset bench bracketed its trip search 3.2 mV either side of the static balance. On the extraction three of the 90 searches (tt sample 22, ff_hot samples 22 and 24) found every read 0, so the offset row gave no value. The transient trip of those samples lies more than 3.2 mV from its balance. The offset and no-threshold searches now bracket 6.4 mV either side, eight steps to 0.05 mV.
+
+## Common mode at evaluate on the extraction
+The read bench put the common mode at the start of evaluate 25 mV (tt), 17 mV (ss_cold) and 66 mV (ff_hot) from its held-evaluate level on the extraction (CI run on commit 6f8996f), against 50 mV. A scratch run of the read bench at ff_hot showed the common mode after the latch at VDD/2 = 0.65 V and the held level at 0.78 V, approached with a time constant of about 4.6 ns, set by the loads' small current against the SA and bitline capacitance, so 5 ns of precharge leaves a third of the step. The latch's tail and head also float in precharge and evaluate, and the latch pairs draw current from SA and SB while those nodes charge. One attempt: the tail held at VDD less an NMOS threshold and the head at a PMOS threshold above VSS through two small switches in precharge and evaluate, on the extracted netlist of the scratch copy: 57.2 mV. Not kept, since it misses the row and needs both switches drawn. The row stays open.
+
