@@ -2,9 +2,9 @@
 
 // Enrolment and read-back sequencer for one rhombus-mark column.
 // After start we hold the column in precharge for SETTLE_CYCLES clocks so the bias can settle, with
-// the p threshold already selected. We then read every cell with the p threshold, select the n
-// threshold and wait SWITCH_CYCLES in precharge, read every cell with the n threshold and write the
-// NVM a mask bit (set when the two reads agree) with the p read as the value. After one more wait
+// row 0 and the p threshold selected for its last SWITCH_CYCLES. We then read every cell with the p
+// threshold, select the n threshold and wait SWITCH_CYCLES in precharge, read every cell with the n
+// threshold and write the NVM a mask bit (set when the two reads agree) with the p read as the value. After one more wait
 // with no threshold we read every cell once more, report each bit on the key port, raise done and
 // park in precharge.
 //
@@ -56,9 +56,11 @@ module rm_ctrl #(
     localparam int WAIT_CYCLES  = (SETTLE_CYCLES > SWITCH_CYCLES) ? SETTLE_CYCLES : SWITCH_CYCLES;
     localparam int SETTLE_WIDTH = (WAIT_CYCLES > 1) ? $clog2(WAIT_CYCLES) : 1;
 
-    // Row 0 is enabled for the last WARM_CYCLES of the wait. With no word line the amplifier nodes rise
-    // towards VDD, and the first read would start its evaluate far above the static level.
-    localparam int WARM_CYCLES = 8;
+    // Row 0 and the p threshold are enabled for the last WARM_CYCLES of the first wait. With no word
+    // line the amplifier nodes rise towards VDD, and with the threshold selected but no row they rise
+    // further on the injecting side, so the first read would start its evaluate far above the static
+    // level. The sources then have as long to settle as after any other change of threshold.
+    localparam int WARM_CYCLES = (SWITCH_CYCLES < SETTLE_CYCLES) ? SWITCH_CYCLES : SETTLE_CYCLES;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -218,7 +220,8 @@ module rm_ctrl #(
             pre_n <= reading_next && phase_next != PRECHARGE;
             sae   <= reading_next && phase_next == LATCH;
             // selected through the wait before each pass, so the sources settle before its first read
-            p_th  <= (mode_next == SETTLE || mode_next == ENROL) && pass_next == PASS_P;
+            p_th  <= ((mode_next == SETTLE && settle_next < SETTLE_WIDTH'(WARM_CYCLES)) || mode_next == ENROL)
+                     && pass_next == PASS_P;
             n_th  <= (mode_next == SETTLE || mode_next == ENROL) && pass_next == PASS_N;
             range <= range_hold;
             done  <= (mode_next == FINISHED);

@@ -126,8 +126,9 @@ module tb_rm_ctrl;
     always @(negedge clk) begin
         if (cycles_since_start >= 0 && cycles_since_start < SETTLE_CYCLES) begin
             if (sae || pre_n) early_activity = 1'b1;
-            // only row 0 may warm up, and only in the last 8 cycles of the wait
-            if (wl_en != '0 && (wl_en != 16'd1 || cycles_since_start < SETTLE_CYCLES - 9)) early_activity = 1'b1;
+            // only row 0 may warm up, and only in the last SWITCH_CYCLES cycles of the wait
+            if (wl_en != '0 && (wl_en != 16'd1 || cycles_since_start < SETTLE_CYCLES - SWITCH_CYCLES - 1))
+                early_activity = 1'b1;
         end
     end
 
