@@ -4,9 +4,9 @@
 // After start we hold the column in precharge for SETTLE_CYCLES clocks so the bias can settle, with
 // row 0 and the p threshold selected for its last SWITCH_CYCLES. We then read every cell with the p
 // threshold, select the n threshold and wait SWITCH_CYCLES in precharge, read every cell with the n
-// threshold and write the NVM a mask bit (set when the two reads agree) with the p read as the value. After one more wait
-// with no threshold we read every cell once more, report each bit on the key port, raise done and
-// park in precharge.
+// threshold and write the NVM a mask bit (set when the two reads agree) with the p read as the
+// value. After one more wait with no threshold we read every cell once more, report each bit on the
+// key port, raise done and park in precharge.
 //
 // The threshold select changes only between passes, never between two reads: a source that is
 // switched on needs its cascode gate and mirror drain to settle, which takes about 150 ns at ss,
