@@ -30,7 +30,7 @@ let offset_mv = trip * 1000
 print offset_mv
 
 * Each setting first finds the static balance point of a held evaluate. Its trip search is then
-* bracketed 3 mV either side of the same shift from the no-threshold trip, seven steps to 0.05 mV,
+* bracketed 3 mV either side of the same shift from the no-threshold trip, eight steps to 0.025 mV,
 * which holds for mismatch samples too because the latch's own offset is common to both trips.
 
 * low range, p read
