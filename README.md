@@ -12,35 +12,47 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
  rm_ctrl (SystemVerilog): settling wait, enrolment, read-back, mask and value pins to an external NVM
 ```
 
-The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. The transient trip then lies within 0.1 mV of the balance point of a held evaluate, and the model can take t from DC quantities.
+The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.6 mV at ff_hot and 0.9 mV at tt, and 1.9 mV above it at ss_cold (see the results).
 
-The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair common-centroid and the SA and SB halves mirror images, and every rm_sa row is simulated on its C-only extraction.
+A source that is switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate down to VPC, far longer than one precharge. The controller therefore reads every cell with the p threshold, then every cell with the n threshold, then every cell once more with no threshold, and holds each new select for 40 clock cycles (200 ns) in precharge before the first read of its pass.
+
+The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair common-centroid and the SA and SB halves mirror images, and every rm_sa row is simulated on its C-only extraction by Magic. The other blocks are simulated from their SPICE netlists, with estimated wire loads for the wiring outside rm_sa.
 
 ![rm_sa layout](doc/rm_sa_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` on this commit's schematics (transistors with junction areas and estimated wire loads), corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Nothing here is extracted yet, and no figure comes from the model, which is not built.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 9f9fc63, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below); the schematic figures of rm_sa are those of the failure notes. Where a row has a range, the worst value is given. No figure comes from the model, which is not built.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
-| marked cells read back wrong (column, 2 fixed-seed columns) | 0 | 0 | every corner | schematic, d_cosim with rm_ctrl |
-| marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | schematic |
-| minority of ones and zeros in read-back | at least 1 | 7 to 8 | every corner | schematic |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.81 to 2.03 mV | worst at ss_cold | schematic |
-| injected threshold, low range, p and n | 7.5 to 12.5 mV | 9.04 to 10.80 mV | every corner at -20, 27, 85 C | schematic |
-| injected threshold, high range, p and n | 16 to 24 mV | 18.07 to 21.47 mV | every corner at -20, 27, 85 C | schematic |
-| input-referred noise, estimate from .noise | 1 mV rms | 0.45 to 0.51 mV | worst at ff_hot | schematic |
-| read cycle, worse of both answers | 20 ns | 17.3 to 18.7 ns | worst at ss_cold | schematic |
-| supply current with IREF, reading at 10 MHz | 100 uA | 27.7 uA | tt | schematic |
-| common mode at evaluate against its settled level | 50 mV | 0.35 to 1.76 mV | every corner | schematic |
-| transient threshold against the static balance point | at least 95% | 106 to 121% | every corner at -20, 27, 85 C | schematic |
-| read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | schematic |
+| marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
+| marked cells of 16, high range | 1 to 15 | 5 to 9 | every corner | extracted |
+| minority of ones and zeros in read-back | at least 1 | 6 to 8 | every corner | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.46 to 1.68 mV | worst at ff_hot; stretch missed at two corners | extracted |
+| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.15 to 11.63 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.51 to 23.69 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 9.74 to 12.12 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 19.95 to 24.75 mV | **missed** at ss_cold sample 2 | extracted |
+| input-referred noise, .noise referred through the gain at the decision | 1 mV rms | 0.70 to 0.91 mV | worst at ff_hot | extracted |
+| read cycle, worse of both answers | 20 ns | 17.45 to 19.05 ns | worst at ss_cold | extracted |
+| SAE to DOUT, read bench, for the controller's timing | none yet; the flow will take it | 1.95 ns (ff_hot), 2.38 ns (tt), 3.55 ns (ss_cold) | each corner | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 28.6 uA | tt | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 17.0 to 65.8 mV | **missed** at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 6.6 to 20.4 mV | worst at ff_hot | extracted |
+| transient trip against the static balance, low range | 0.5 mV | 0.15 to 0.74 mV | **missed** at ss_cold (0.57 to 0.74 mV) | extracted |
+| transient trip against the static balance, high range | 1 mV | 0.50 to 1.93 mV | **missed** at ss_cold (1.58 to 1.93 mV) | extracted |
+| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 102.8 to 109.7% | every corner at -20, 27, 85 C | extracted |
+| trip after a latched 1 against a latched 0 | 0.25 mV | 0.04 to 0.16 mV | worst at ss_cold | extracted |
+| read replica's drain | at least 0.3 V | 0.315 to 0.670 V | lowest at ss_cold, -20 C | extracted |
+| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 | marked-cell error rate, model rows, logic and flow rows | see the specification | not built | | |
 
-The values are those of `signoff run signoff/rhombus_mark.toml` in `.ci/run` on commit 16846e8, on a clean clone. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The last three rows are project rows. The transient trip lies 6 to 21% above the static balance point because the read adds a dynamic share, and the bias reference is sized so that the transient trips are centred in their windows.
+The rows from "common mode at the start of evaluate" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The rows marked missed, and every part not built yet, are listed in `signoff/pending`, which CI prints; the failure notes in `doc/failures.md` give each attempt. The run above ends SIGNOFF OPEN: everything that failed is on the pending list, and nothing is signed off until the last line reads SIGNOFF PASS.
 
-Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+### Crossings
+
+`make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit fa0474d, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 23.6 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 6 to 9 marked cells, none read back wrong and the first read's common mode within 33 mV at every crossing; thresholds of 8.76 to 11.22 mV (low range) and 17.53 to 22.39 mV (high range), with the transient trip within 0.152 mV of the static balance; a read cycle of 18.75 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.25 ns; noise up to 0.918 mV. Three figures miss their rows and are listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives (0.587 mV against 0.25 mV), and the common mode at the start of evaluate at sf, 1.32 V (67.1 mV at 85 C and 53.0 mV at -20 C, against 50 mV). The crossings have not been run on the extracted rm_sa.
 
 ## Ports
 
@@ -56,7 +68,7 @@ Rows not met and parts not built are listed in `signoff/pending`, which CI print
 | RANGE | input | 0 selects 10 mV, 1 selects 20 mV |
 | DOUT | output | 1 when the cell's MA conducts more than MB, valid from the latch phase until PRE_N falls |
 
-A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller samples DOUT on the clock edge that ends the latch phase.
+A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller samples DOUT on the clock edge that ends the latch phase. P_TH, N_TH and RANGE must be steady, with the macro in precharge and a row on, for at least 200 ns before PRE_N rises for a read; rm_ctrl keeps this by changing them only between passes.
 
 ## Use
 
@@ -67,7 +79,7 @@ make demo    # draws rm_sa, then one enrolment and read-back of two fixed-seed c
 make test    # the project's own tests, the controller's bench, the own rule script and the kit's KLayout LVS on rm_sa, then signoff run on each configuration
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. `make crossings` runs the crossings outside CI and rewrites `doc/crossings.md`.
+`.ci/run` installs the Python packages of `requirements.txt`, checks that the tools below are on the PATH, and calls `make test`.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim plug-in for Icarus, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE` where it is set, else `python3`), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges every row of the specification on the project's own benches, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. signoff/rhombus_mark.toml holds the whole column, and signoff/rm_sa.toml holds the drawn amplifier's DRC, LVS and extraction with one row of its own.
 
@@ -83,6 +95,23 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 | doc/ | design review, failure notes, the crossings record and the layout plot |
 | tests/ | tests of the measurement code and the rule script, their inputs in tests/cases, and the planted faults in tests/faults |
 
-## Run time
+## Run time and CI budget
 
-`.ci/run` took 978 s on a clean clone with 8 cores, most of it the 90 offset runs (30 samples at each corner) and the 9 threshold runs. One 39.5 ns read transient of the offset bench at ss_cold took 4.2 s on one core, with the kit's models loaded. It was not run on a 2-core machine; scaled by its core-seconds it would take about an hour there.
+`.ci/run` on a clean clone of commit 9f9fc63, with an empty HOME, took 1617 s (27 minutes) on 8 cores, against an aim of 30 minutes. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
+
+| step | runs | transients a run | wall |
+|---|---|---|---|
+| pytest, controller bench, drawing, own rules, kit LVS of rm_sa | | | 16 s |
+| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one of 1800 ns | 478 s |
+| offset, 3 corners by 30 samples | 90 | 8 to 10 trip reads of 17.5 ns (20.5 ns when a read is still balanced) and 2 of 15 ns | 891 s |
+| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 searches of 8 trip reads, and 2 charge transients | 634 s |
+| balance, held-evaluate DC | 9 | none | 146 s |
+| read history | 3 | 20 of 37.5 ns | 144 s |
+| read cycle | 3 | one of 86 ns | 35 s |
+| noise | 3 | 2, and a .noise | 24 s |
+| supply current | 1 | one of 900 ns | 117 s |
+| whole spec check of rhombus_mark | | | 1488 s |
+| planted fault crossed_steering, 9 balance runs | 9 | none | 92 s |
+| signoff run of rm_sa: DRC, LVS, extraction and the amplifier alone at 3 corners | 3 | one of 55 ns | about 125 s |
+
+One extracted trip transient of 17.5 ns at ss_cold, with its operating point, took 4.7 to 5.4 s on one core of an otherwise idle machine. The model's runs are not built yet and are not in this budget.

@@ -85,3 +85,9 @@ The offset bench bracketed its trip search 3.2 mV either side of the static bala
 ## Common mode at evaluate on the extraction
 The read bench put the common mode at the start of evaluate 25 mV (tt), 17 mV (ss_cold) and 66 mV (ff_hot) from its held-evaluate level on the extraction (CI run on commit 6f8996f), against 50 mV. A scratch run of the read bench at ff_hot showed the common mode after the latch at VDD/2 = 0.65 V and the held level at 0.78 V, approached with a time constant of about 4.6 ns, set by the loads' small current against the SA and bitline capacitance, so 5 ns of precharge leaves a third of the step. The latch's tail and head also float in precharge and evaluate, and the latch pairs draw current from SA and SB while those nodes charge. One attempt: the tail held at VDD less an NMOS threshold and the head at a PMOS threshold above VSS through two small switches in precharge and evaluate, on the extracted netlist of the scratch copy: 57.2 mV. Not kept, since it misses the row and needs both switches drawn. The row stays open.
 
+
+## Static threshold at ss_cold on the extraction
+After the shields (the first attempt, under "Dynamic offset on the extraction"), the transient trip at ss_cold, -20 C, still lay up to 0.74 mV (low range) and 1.93 mV (high range) above the static balance, against 0.5 and 1 mV, while tt and ff_hot met both rows. At ss_cold the amplifier's supply sits about 0.45 V above SA and SB, so the NMOS latch pair is below threshold at SAE and regeneration waits about 1 ns for the PMOS head; at the static balance SA-SB at the end of evaluate is 0.17 mV, but the injected side gains about 2 mV of equivalent input during that window. Two more attempts, on scratch copies of the extracted netlist, threshold deck at ss_cold, high range, p read:
+2. The PMOS head switched on before the NMOS tail (LAT driven from LAT_N in rm_sactl): worse; a read at the balance plus 2 mV still resolved the wrong way 2.5 ns into the latch.
+3. The NMOS latch pair twice as wide: the trip fell by about 0.5 mV and stayed about 1.5 mV above the static balance, with more load on SA and SB. Not kept.
+Three attempts are recorded; static_threshold_low and static_threshold_high stay in the pending list with their best figures from CI, and with them the high-range mismatch rows of ss_cold, whose one sample over 24 mV carries this share.
