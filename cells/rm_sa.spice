@@ -30,7 +30,7 @@ XDSB VSS LAT_N USB VDD sg13_lv_pmos w=2u l=0.13u ; parks the shunt in the latch
 
 * equalize
 XNEQ SA EQ SB VSS sg13_lv_nmos w=4u l=0.13u ; clears the latched swing within precharge at ss_cold
-XPEQ SA EQ_N SB VDD sg13_lv_pmos w=1u l=0.13u ; conducts at the ff_hot level
+XPEQ SA EQ_N SB VDD sg13_lv_pmos w=10u l=0.13u ng=5 ; its charge at turn-off offsets that of XNEQ, so evaluate starts at the precharged common mode
 XNEG GA EQ GB VSS sg13_lv_nmos w=1u l=0.13u ; clears the held gates
 
 * latch

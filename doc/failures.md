@@ -83,7 +83,10 @@ The CI run on commit 6f8996f marked 16 of 16 cells in five of the six column run
 The offset bench bracketed its trip search 3.2 mV either side of the static balance. On the extraction three of the 90 searches (tt sample 22, ff_hot samples 22 and 24) found every read 0, so the offset row gave no value. The transient trip of those samples lies more than 3.2 mV from its balance. The offset and no-threshold searches now bracket 6.4 mV either side, eight steps to 0.05 mV.
 
 ## Common mode at evaluate on the extraction
-The read bench put the common mode at the start of evaluate 25 mV (tt), 17 mV (ss_cold) and 66 mV (ff_hot) from its held-evaluate level on the extraction (CI run on commit 6f8996f), against 50 mV. A scratch run of the read bench at ff_hot showed the common mode after the latch at VDD/2 = 0.65 V and the held level at 0.78 V, approached with a time constant of about 4.6 ns, set by the loads' small current against the SA and bitline capacitance, so 5 ns of precharge leaves a third of the step. The latch's tail and head also float in precharge and evaluate, and the latch pairs draw current from SA and SB while those nodes charge. One attempt: the tail held at VDD less an NMOS threshold and the head at a PMOS threshold above VSS through two small switches in precharge and evaluate, on the extracted netlist of the scratch copy: 57.2 mV. Not kept, since it misses the row and needs both switches drawn. The row stays open.
+The read bench put the common mode at the start of evaluate 25 mV (tt), 17 mV (ss_cold) and 66 mV (ff_hot) from its held-evaluate level on the extraction (CI run on commit 6f8996f), against 50 mV. A scratch run of the read bench at ff_hot showed the common mode after the latch at VDD/2 = 0.65 V and the held level at 0.78 V, approached with a time constant of about 4.6 ns, set by the loads' small current against the SA and bitline capacitance, so 5 ns of precharge leaves a third of the step. The latch's tail and head also float in precharge and evaluate, and the latch pairs draw current from SA and SB while those nodes charge. Three attempts, each on the read bench at the three corners:
+1. The tail held at VDD less an NMOS threshold and the head at a PMOS threshold above VSS through two small switches in precharge and evaluate, on the extracted netlist of the scratch copy: 57.2 mV at ff_hot. Not kept.
+2. A scratch copy of the extraction, probed through precharge at ff_hot, showed a second cause: when EQ falls, the 4 um NMOS equalizer puts its channel charge on SA and SB and the common mode drops 19 mV in 0.3 ns, while the 1 um PMOS equalizer gives back only a fraction. With the PMOS equalizer 8 um wide and the tail and head held as in attempt 1: 35.7 mV (ff_hot) and 38.2 mV (ss_cold). Drawn, with the holds at a threshold from the rails, it gave 37.8 mV at ff_hot, but at ss_cold, -20 C, the high-range trip moved 3.0 mV from its static balance and two trip searches left their bracket: the held head must first climb from a threshold above VSS, and the PMOS pair that carries regeneration at ss_cold starts later. Not kept.
+3. The PMOS equalizer alone at 10 um (five 2 um fingers), so that its charge at turn-off offsets that of the NMOS equalizer: 41.6 mV at ff_hot and 30.5 mV at ss_cold in the scratch copy, and 41.5 mV at ff_hot once drawn and extracted (`signoff sim` of the read, threshold, history and noise benches at the three corners). The static threshold rows stayed where they were (1.91 mV at ss_cold, -20 C), the tt high range moved from 0.90 to 0.95 mV against 1 mV, the read cycle at ss_cold from 19.05 to 19.21 ns, and the noise at ff_hot from 0.905 to 0.920 mV. This is the circuit now.
 
 
 ## Static threshold at ss_cold on the extraction
