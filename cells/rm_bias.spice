@@ -30,8 +30,8 @@ XMR33 R33 VG SR VSS sg13_lv_nmos w=0.15u l=0.22u $ cell device
 XFR SR VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half footer
 
 * PMOS reference, wide-swing cascode
-XPM XR VPB VDD VDD sg13_lv_pmos w=48u l=2u ng=48 $ 48 mirror fingers, a unit of 3 carries I_rep/16, centres t over corners
-XPC VPB VPC XR VDD sg13_lv_pmos w=48u l=0.5u ng=48 $ 48 cascode fingers
+XPM XR VPB VDD VDD sg13_lv_pmos w=51u l=2u ng=51 $ 51 mirror fingers, a unit of 3 carries I_rep/17, centres the extracted t over corners and mismatch
+XPC VPB VPC XR VDD sg13_lv_pmos w=51u l=0.5u ng=51 $ 51 cascode fingers
 
 * cascode gate
 XSC VPC VDD DC VSS sg13_lv_nmos w=0.3u l=0.13u $ cell select

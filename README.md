@@ -4,7 +4,7 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
 
 ```
  IREF ─► rm_bias ─ VG ────────────────────────────────┐ (cell gates)
-            └─ VPB, VPC (wide-swing cascode, 3:48 of the replica read current a unit)
+            └─ VPB, VPC (wide-swing cascode, 3:51 of the replica read current a unit)
                           │
  WL_EN[15:0] ─► rm_wldrv ×16 ─ WL ─► rm_cell ×16 ─ BLA, BLB ─► rm_colsw ─ SA, SB ─► rm_sa ─► DOUT
                                                                                   ▲
@@ -12,7 +12,7 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
  rm_ctrl (SystemVerilog): settling wait, enrolment, read-back, mask and value pins to an external NVM
 ```
 
-The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.6 mV at ff_hot and 0.9 mV at tt, and 1.9 mV above it at ss_cold (see the results).
+The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off cancels, and the common mode does not step when evaluate starts. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.6 mV at ff_hot and 0.9 mV at tt, and 1.9 mV above it at ss_cold (see the results).
 
 A source that is switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate down to VPC, far longer than one precharge. The controller therefore reads every cell with the p threshold, then every cell with the n threshold, then every cell once more with no threshold, and holds each new select for 40 clock cycles (200 ns) in precharge before the first read of its pass.
 

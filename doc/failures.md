@@ -94,3 +94,6 @@ After the shields (the first attempt, under "Dynamic offset on the extraction"),
 2. The PMOS head switched on before the NMOS tail (LAT driven from LAT_N in rm_sactl): worse; a read at the balance plus 2 mV still resolved the wrong way 2.5 ns into the latch.
 3. The NMOS latch pair twice as wide: the trip fell by about 0.5 mV and stayed about 1.5 mV above the static balance, with more load on SA and SB. Not kept.
 Three attempts are recorded; static_threshold_low and static_threshold_high stay in the pending list with their best figures from CI, and with them the high-range mismatch rows of ss_cold, whose one sample over 24 mV carries this share.
+
+## Thresholds with mismatch above their windows at ss_cold
+On the extraction the high range with mismatch reached 24.75 mV at ss_cold sample 2 (CI run on commit 9f9fc63), and after the wider PMOS equalizer the low range reached 12.52 mV there as well (CI run on commit e7332cc), against 24 and 12.5 mV. The mismatch-free trips ran from 18.51 to 23.69 mV (high) and 9.18 to 11.63 mV (low), so the range sat about 1.1 mV above the middle of the window: the extraction adds the dynamic share at ss_cold that the schematic, on which the reference was centred, does not have. The reference went from 48 to 51 fingers, which centres the extracted range; `signoff sim` of the threshold bench at ss_cold and ff_hot then gave 17.45 to 22.41 mV (high) and 8.65 to 10.99 mV (low) without mismatch, and at most 23.42 and 11.97 mV with it.
