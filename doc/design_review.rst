@@ -28,8 +28,8 @@ First review
        nodes are NMOS diodes near that level.
      - Threshold bench, every corner at -20, 27 and 85 C: the project rows
        ``static_threshold_low`` and ``static_threshold_high`` (the transient trip
-       against the static balance) and ``injection_charge`` (102.8 to 109.7% on the
-       extraction, CI on commit 9f9fc63) replace the former ``injection_share``.
+       against the static balance) and ``injection_charge`` (103.0 to 110.5% on the
+       extraction, CI on commit 38a41ec) replace the former ``injection_share``.
    * - DR-2
      - Two stacked PMOS diodes plus the replica do not fit in 1.08 V, so I_rep collapses
        at ss_cold and VPC leaves the output cascode in triode.
@@ -212,8 +212,8 @@ extracted where the README says so.
      - Project rows ``static_threshold_low`` (at most 0.5 mV) and
        ``static_threshold_high`` (at most 1 mV), threshold bench at every corner at
        -20, 27 and 85 C; ``tests/test_ngspice_measures.py`` checks the balance search.
-       *Open* on the extraction (CI on commit 9f9fc63): 0.15 to 0.74 mV and 0.50 to
-       1.93 mV, missed at ss_cold only; met within 0.152 mV at every crossing on the
+       *Open* on the extraction (CI on commit 38a41ec): 0.20 to 0.74 mV and 0.53 to
+       1.93 mV, missed at ss_cold only; met within 0.129 mV at every crossing on the
        schematic. Three attempts recorded; ``signoff/pending``.
    * - FR-2
      - ``read_common_mode`` compared the ends of successive precharges, and the
@@ -226,10 +226,9 @@ extracted where the README says so.
        the current of the two high-range cascodes of each side over evaluate and
        divides it by their held-evaluate current times 10 ns.
      - Project rows ``read_common_mode`` (at most 50 mV) and ``injection_charge`` (at
-       least 95%). CI on commit 9f9fc63, extraction: ``injection_charge`` 102.8 to
-       109.7%; ``read_common_mode`` 17.0 to 65.8 mV, *open* at ff_hot with one
-       attempt recorded (EX-6), and 67.1 mV at the sf, 1.32 V, 85 C crossing;
-       ``signoff/pending``.
+       least 95%). CI on commit 38a41ec, extraction: ``injection_charge`` 103.0 to
+       110.5%; ``read_common_mode`` 3.1 to 39.2 mV once the PMOS equalizer was
+       widened (EX-6). The crossings are in ``doc/crossings.md``.
    * - FR-3
      - The latch pulled the losing bitline to 6 mV, and 5 ns of precharge left
        3.7 mV between SA and SB at ss_cold, so the previous decision leaked into the
@@ -239,9 +238,9 @@ extracted where the README says so.
        its source node, and the equalizer is 4 um wide. The history bench's first
        scratch run at ss_cold gave 1.41 mV before these changes.
      - Project row ``read_history`` (at most 0.25 mV), history bench at every corner:
-       0.04 to 0.16 mV on the extraction (CI on commit 9f9fc63). *Open* at the
-       crossing ss, 1.08 V, -20 C with bcs passives, 0.587 mV on the schematic
-       (``doc/crossings.md``); ``signoff/pending``.
+       0 to 0.16 mV on the extraction (CI on commit 38a41ec). *Open* at the
+       crossing ss, 1.08 V, -20 C with bcs passives, 0.783 mV on the schematic
+       (``doc/crossings.md``, commit 38a41ec); ``signoff/pending``.
    * - FR-4
      - No threshold row carried mismatch in the bias replicas, mirrors and steering
        devices.
@@ -253,17 +252,17 @@ extracted where the README says so.
        mismatch figures puts most of that on the 3 by 3 replica arrays, which is not
        yet split out by a run.
      - Project rows ``threshold_mismatch_low_p``, ``_low_n``, ``_high_p`` and
-       ``_high_n``. CI on commit 9f9fc63, extraction: low range 9.74 to 12.12 mV;
-       high range 19.95 to 24.75 mV, *open* at ss_cold sample 2 (24.75 and 24.50 mV),
-       which carries the dynamic share of FR-1; ``signoff/pending``.
+       ``_high_n``. CI on commit 38a41ec, extraction: low range 9.05 to 11.97 mV,
+       high range 18.64 to 23.42 mV, every sample inside its window once the
+       reference was centred on the extracted range (EX-7).
    * - FR-5
      - The CI budget did not close with 39.5 ns trip transients.
      - serious
      - Each bisection step is decided on the sign of SA-SB 2.5 ns into the latch
        (17.5 ns transients). A read still balanced by then gets 3 ns more, and if it
        is still balanced the search ends there. The read bench alone times the latch.
-     - CI wall time in the README: 1617 s on 8 cores on a clean clone of commit
-       9f9fc63; ``tests/test_ngspice_measures.py``.
+     - CI wall time in the README: 1732 s on 8 cores on a clean clone of commit
+       38a41ec; ``tests/test_ngspice_measures.py``.
    * - FR-6
      - The defect flag is blind to a dead injection or a stuck DOUT.
      - serious
@@ -282,25 +281,25 @@ extracted where the README says so.
      - moderate
      - The noise bench measures the gain at the decision instant from two reads half
        a millivolt either side of balance and refers the output noise through it.
-     - Noise row: 0.70 to 0.91 mV on the extraction (CI on commit 9f9fc63), and at
-       most 0.918 mV at the crossings on the schematic.
+     - Noise row: 0.70 to 0.91 mV on the extraction (CI on commit 38a41ec), and at
+       most 0.901 mV at the crossings on the schematic (commit 38a41ec).
    * - FR-9
      - The worst read cycle sits at the crossing ss, 1.08 V, 85 C, and the SAE to
        DOUT delay had no figure.
      - moderate
      - The read bench prints ``sae_to_dout_ns``, and ``doc/crossings.md`` holds the
        crossing.
-     - Read row: 17.45 to 19.05 ns on the extraction, SAE to DOUT 1.95 to 3.55 ns (CI
-       on commit 9f9fc63); 18.75 ns at ss, 1.08 V, 85 C on the schematic (``make
-       crossings``, commit fa0474d).
+     - Read row: 17.54 to 19.22 ns on the extraction, SAE to DOUT 2.04 to 3.72 ns (CI
+       on commit 38a41ec); 18.84 ns at ss, 1.08 V, 85 C on the schematic (``make
+       crossings``, commit 38a41ec).
    * - FR-10
      - The offset row had 19% margin, before extraction.
      - moderate
      - The shunts now carry about half of the read current and the loads are 2.2 um
        long. Three attempts are recorded in ``doc/failures.md``.
-     - Offset rows on the extraction: 1.46 to 1.68 mV (CI on commit 9f9fc63). The
-       2.5 mV row is met; the 1.5 mV stretch row is missed at two corners, worst
-       at ff_hot.
+     - Offset rows on the extraction: 1.20 to 1.33 mV (CI on commit 38a41ec), so the
+       1.5 mV stretch row is met at every corner. Before the PMOS equalizer was
+       widened the extraction gave 1.46 to 1.68 mV (CI on commit 9f9fc63).
 
 Found on the drawn amplifier
 ----------------------------
@@ -350,25 +349,34 @@ failure notes give the figures of each attempt.
        Wider gate switches and a stronger VPC branch were tried and were not enough
        (failure notes).
      - ``column_marked`` and ``column`` rows at every corner: 5 to 9 marked, none read
-       back wrong (CI on commit 9f9fc63); the controller bench checks the 40-cycle
+       back wrong (CI on commit 38a41ec); the controller bench checks the 40-cycle
        steady select before every evaluate.
    * - EX-5
      - Three of 90 offset searches on the extraction found their trip outside the
        3.2 mV bracket about the static balance, so the offset row gave no value.
      - moderate
      - The offset and no-threshold searches bracket 6.4 mV either side, eight steps.
-     - ``offset_sigma`` row: a value from each of the 90 searches, 1.46 to 1.68 mV (CI
-       on commit 9f9fc63).
+     - ``offset_sigma`` row: a value from each of the 90 searches, 1.20 to 1.33 mV (CI
+       on commit 38a41ec).
    * - EX-6
-     - On the extraction the common mode at the start of evaluate lies 66 mV from its
-       held level at ff_hot, and the transient trip lies 1.95 mV above the static
-       balance on the high range at ss_cold.
+     - On the extraction the common mode at the start of evaluate lay 66 mV from its
+       held level at ff_hot (CI on commit 9f9fc63), and the transient trip lies
+       1.93 mV above the static balance on the high range at ss_cold.
      - serious
-     - *open*: the first stage's common-mode time constant (about 4.6 ns at ff_hot) is
-       close to the precharge time, and at ss_cold the stage is not settled at the end
-       of evaluate. Holding the latch's tail and head in precharge gave 57 mV in a
-       scratch run and was not kept. Three attempts on the static threshold are
-       recorded; CI on commit 9f9fc63 gives 65.8 mV and 0.74 and 1.93 mV.
+     - Common mode: the 4 um NMOS equalizer dropped the common mode by 19 mV as it
+       turned off; the PMOS equalizer is now 10 um, which cancels that charge, and
+       the row gives 3.1 to 39.2 mV (CI on commit 38a41ec). Static threshold:
+       *open*; at ss_cold the NMOS latch is below threshold at SAE and the injected
+       side gains while the PMOS head takes over. Three attempts are recorded for
+       each (failure notes).
      - ``read_common_mode``, ``static_threshold_low`` and ``static_threshold_high``
-       rows; ``signoff/pending``.
-
+       rows; ``signoff/pending`` for the last two.
+   * - EX-7
+     - The mismatch samples at ss_cold put the high range at 24.75 mV and then the
+       low range at 12.52 mV, above their windows, since the reference had been
+       centred on the schematic, which lacks the extraction's dynamic share.
+     - serious
+     - The reference went from 48 to 51 fingers, which centres the extracted range.
+     - ``threshold_mismatch_*`` rows: 9.05 to 11.97 and 18.64 to 23.42 mV;
+       ``threshold_*`` rows: 8.65 to 10.99 and 17.45 to 22.41 mV (CI on commit
+       38a41ec).

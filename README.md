@@ -12,7 +12,7 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
  rm_ctrl (SystemVerilog): settling wait, enrolment, read-back, mask and value pins to an external NVM
 ```
 
-The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off cancels, and the common mode does not step when evaluate starts. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.6 mV at ff_hot and 0.9 mV at tt, and 1.9 mV above it at ss_cold (see the results).
+The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off cancels, and the common mode does not step when evaluate starts. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.62 mV at ff_hot and 0.95 mV at tt, and up to 1.93 mV above it at ss_cold (see the results).
 
 A source that is switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate down to VPC, far longer than one precharge. The controller therefore reads every cell with the p threshold, then every cell with the n threshold, then every cell once more with no threshold, and holds each new select for 40 clock cycles (200 ns) in precharge before the first read of its pass.
 
@@ -22,37 +22,39 @@ The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with ev
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 9f9fc63, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below); the schematic figures of rm_sa are those of the failure notes. Where a row has a range, the worst value is given. No figure comes from the model, which is not built.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 38a41ec, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below); the schematic figures of rm_sa are those of the failure notes. Where a row has a range, the worst value is given. No figure comes from the model, which is not built.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
 | marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
 | marked cells of 16, high range | 1 to 15 | 5 to 9 | every corner | extracted |
-| minority of ones and zeros in read-back | at least 1 | 6 to 8 | every corner | extracted |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.46 to 1.68 mV | worst at ff_hot; stretch missed at two corners | extracted |
-| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.15 to 11.63 mV | every corner at -20, 27, 85 C | extracted |
-| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.51 to 23.69 mV | every corner at -20, 27, 85 C | extracted |
-| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 9.74 to 12.12 mV | 3 samples a corner | extracted |
-| the same, high range | 16 to 24 mV | 19.95 to 24.75 mV | **missed** at ss_cold sample 2 | extracted |
+| minority of ones and zeros in read-back | at least 1 | 6 to 7 | every corner | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.20 to 1.33 mV | worst at ss_cold; stretch met at every corner | extracted |
+| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.65 to 10.99 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 17.45 to 22.41 mV | every corner at -20, 27, 85 C | extracted |
 | input-referred noise, .noise referred through the gain at the decision | 1 mV rms | 0.70 to 0.91 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers | 20 ns | 17.45 to 19.05 ns | worst at ss_cold | extracted |
-| SAE to DOUT, read bench, for the controller's timing | none yet; the flow will take it | 1.95 ns (ff_hot), 2.38 ns (tt), 3.55 ns (ss_cold) | each corner | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 28.6 uA | tt | extracted |
-| common mode at the start of evaluate against its held level | 50 mV | 17.0 to 65.8 mV | **missed** at ff_hot | extracted |
-| common mode at the start of the first read after the settling wait | 50 mV | 6.6 to 20.4 mV | worst at ff_hot | extracted |
-| transient trip against the static balance, low range | 0.5 mV | 0.15 to 0.74 mV | **missed** at ss_cold (0.57 to 0.74 mV) | extracted |
-| transient trip against the static balance, high range | 1 mV | 0.50 to 1.93 mV | **missed** at ss_cold (1.58 to 1.93 mV) | extracted |
-| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 102.8 to 109.7% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 | 0.25 mV | 0.04 to 0.16 mV | worst at ss_cold | extracted |
-| read replica's drain | at least 0.3 V | 0.315 to 0.670 V | lowest at ss_cold, -20 C | extracted |
+| read cycle, worse of both answers | 20 ns | 17.54 to 19.22 ns | worst at ss_cold | extracted |
+| SAE to DOUT, read bench, for the controller's timing | none yet; the flow will take it | 2.04 ns (ff_hot), 2.49 ns (tt), 3.72 ns (ss_cold) | each corner | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 28.8 uA | tt | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 9.05 to 11.97 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 18.64 to 23.42 mV | 3 samples a corner | extracted |
+| static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
+| the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 3.1 to 39.2 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 7.7 to 17.1 mV | worst at ss_cold | extracted |
+| transient trip against the static balance, low range | 0.5 mV | 0.20 to 0.74 mV | **missed** at ss_cold (0.57 to 0.74 mV) | extracted |
+| transient trip against the static balance, high range | 1 mV | 0.53 to 1.93 mV | **missed** at ss_cold (1.58 to 1.93 mV); 0.95 mV at tt | extracted |
+| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 103.0 to 110.5% | every corner at -20, 27, 85 C | extracted |
+| trip after a latched 1 against a latched 0 | 0.25 mV | 0 to 0.16 mV | worst at ss_cold | extracted |
+| read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
 | rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 | marked-cell error rate, model rows, logic and flow rows | see the specification | not built | | |
 
-The rows from "common mode at the start of evaluate" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The rows marked missed, and every part not built yet, are listed in `signoff/pending`, which CI prints; the failure notes in `doc/failures.md` give each attempt. The run above ends SIGNOFF OPEN: everything that failed is on the pending list, and nothing is signed off until the last line reads SIGNOFF PASS.
+The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The rows marked missed, and every part not built yet, are listed in `signoff/pending`, which CI prints; the failure notes in `doc/failures.md` give each attempt. The run above ends SIGNOFF OPEN: everything that failed is on the pending list, and nothing is signed off until the last line reads SIGNOFF PASS.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit fa0474d, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 23.6 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 6 to 9 marked cells, none read back wrong and the first read's common mode within 33 mV at every crossing; thresholds of 8.76 to 11.22 mV (low range) and 17.53 to 22.39 mV (high range), with the transient trip within 0.152 mV of the static balance; a read cycle of 18.75 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.25 ns; noise up to 0.918 mV. Three figures miss their rows and are listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives (0.587 mV against 0.25 mV), and the common mode at the start of evaluate at sf, 1.32 V (67.1 mV at 85 C and 53.0 mV at -20 C, against 50 mV). The crossings have not been run on the extracted rm_sa.
+`make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa.
 
 ## Ports
 
@@ -97,21 +99,20 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 9f9fc63, with an empty HOME, took 1617 s (27 minutes) on 8 cores, against an aim of 30 minutes. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
+`.ci/run` on a clean clone of commit 38a41ec, with an empty HOME, took 1732 s (28.9 minutes) on 8 cores, against a budget of 30 minutes; the two runs before it, on commits 9f9fc63 and e7332cc, took 1617 and 1612 s. The margin is small. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
 
 | step | runs | transients a run | wall |
 |---|---|---|---|
-| pytest, controller bench, drawing, own rules, kit LVS of rm_sa | | | 16 s |
-| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one of 1800 ns | 478 s |
-| offset, 3 corners by 30 samples | 90 | 8 to 10 trip reads of 17.5 ns (20.5 ns when a read is still balanced) and 2 of 15 ns | 891 s |
-| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 searches of 8 trip reads, and 2 charge transients | 634 s |
-| balance, held-evaluate DC | 9 | none | 146 s |
-| read history | 3 | 20 of 37.5 ns | 144 s |
-| read cycle | 3 | one of 86 ns | 35 s |
-| noise | 3 | 2, and a .noise | 24 s |
-| supply current | 1 | one of 900 ns | 117 s |
-| whole spec check of rhombus_mark | | | 1488 s |
-| planted fault crossed_steering, 9 balance runs | 9 | none | 92 s |
-| signoff run of rm_sa: DRC, LVS, extraction and the amplifier alone at 3 corners | 3 | one of 55 ns | about 125 s |
+| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one of 1800 ns | 543 s |
+| offset, 3 corners by 30 samples | 90 | 8 to 10 trip reads of 17.5 ns (20.5 ns when a read is still balanced) and 2 of 15 ns | 993 s |
+| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 searches of 8 trip reads, and 2 charge transients | 665 s (173 to 252 s a run) |
+| balance, held-evaluate DC | 9 | none | 147 s |
+| read history | 3 | 20 of 37.5 ns | 165 s |
+| read cycle | 3 | one of 86 ns | 44 s |
+| noise | 3 | 2, and a .noise | 25 s |
+| supply current | 1 | one of 900 ns | 126 s |
+| whole spec check of rhombus_mark | | | 1621 s |
+| planted fault crossed_steering, 9 balance runs | 9 | none | 81 s |
+| pytest, controller bench, drawing, own rules, kit LVS, and signoff run of rm_sa (DRC, LVS, extraction, the amplifier alone at 3 corners with one transient of 55 ns) | 3 | | about 30 s in all |
 
-One extracted trip transient of 17.5 ns at ss_cold, with its operating point, took 4.7 to 5.4 s on one core of an otherwise idle machine. The model's runs are not built yet and are not in this budget.
+One extracted trip transient of 17.5 ns at ss_cold, with its operating point, took 4.7 to 5.4 s on one core of an otherwise idle machine; that was timed on the drawing before the PMOS equalizer was widened, and has not been timed again. The model's runs are not built yet and are not in this budget.

@@ -1,10 +1,10 @@
-Written by `python3 bench/crossings.py --extra --slots 5` on commit fa0474d; run it again rather than editing this page.
+Written by `python3 bench/crossings.py --extra --slots 5` on commit 38a41ec; run it again rather than editing this page.
 
 # Crossings
 
 Each block's shortest bench ran once at each crossing below, on the schematics, with `signoff sim bench/crossings.toml BENCH --corner CROSSING`. The crossings lie inside the specification's ranges of supply (1.08 to 1.32 V) and temperature (-20 to 85 C) but outside the three CI corners. The threshold bench ran at the crossing's own temperature only, and the column bench ran its two fixed-seed samples. Passives are typical where a crossing names none. The limits are those of the specification and of the project's rows.
 
-The whole run took 23.6 minutes of wall time on a machine with 8 cores, with at most 5 ngspice processes at a time.
+The whole run took 30.2 minutes of wall time on a machine with 8 cores, with at most 5 ngspice processes at a time.
 
 ## Crossings
 
@@ -29,18 +29,18 @@ The column bench, for the whole column with rm_ctrl. Where a cell holds two valu
 
 | crossing | read back wrong (at most 0) | marked (1 to 15) | minority (at least 1) | first-read common mode (mV, at most 50) | result | time (s) |
 |---|---|---|---|---|---|---|
-| ff_low_hot | 0 / 0 | 6 / 9 | 8 / 7 | 26.25 / 25.59 | met | 351 |
-| ss_low_hot | 0 / 0 | 7 / 9 | 7 / 7 | 20.59 / 20.88 | met | 350 |
-| ss_cold_bcs | 0 / 0 | 7 / 9 | 8 / 7 | 27.34 / 26.01 | met | 360 |
-| tt_wcs | 0 / 0 | 7 / 9 | 8 / 7 | 30.80 / 29.92 | met | 363 |
-| sf_low_cold | 0 / 0 | 7 / 9 | 7 / 7 | 30.79 / 29.90 | met | 355 |
-| sf_high_hot | 0 / 0 | 7 / 9 | 7 / 7 | 30.00 / 29.29 | met | 473 |
-| fs_low_cold | 0 / 0 | 7 / 9 | 8 / 7 | 32.83 / 31.11 | met | 466 |
-| fs_high_hot | 0 / 0 | 7 / 9 | 8 / 7 | 29.33 / 28.96 | met | 479 |
-| sf_low_hot | 0 / 0 | 6 / 9 | 7 / 7 | 23.84 / 24.24 | met | 465 |
-| sf_high_cold | 0 / 0 | 7 / 9 | 7 / 7 | 33.14 / 31.72 | met | 498 |
-| fs_low_hot | 0 / 0 | 6 / 9 | 8 / 7 | 28.47 / 28.25 | met | 443 |
-| fs_high_cold | 0 / 0 | 7 / 9 | 8 / 7 | 32.40 / 31.67 | met | 477 |
+| ff_low_hot | 0 / 0 | 7 / 9 | 8 / 7 | 13.69 / 12.90 | met | 504 |
+| ss_low_hot | 0 / 0 | 7 / 9 | 7 / 7 | 14.38 / 10.88 | met | 507 |
+| ss_cold_bcs | 0 / 0 | 7 / 9 | 8 / 7 | 15.95 / 12.26 | met | 519 |
+| tt_wcs | 0 / 0 | 7 / 9 | 8 / 7 | 14.68 / 13.50 | met | 530 |
+| sf_low_cold | 0 / 0 | 7 / 9 | 7 / 7 | 22.04 / 20.89 | met | 524 |
+| sf_high_hot | 0 / 0 | 7 / 9 | 7 / 7 | 25.73 / 25.04 | met | 560 |
+| fs_low_cold | 0 / 0 | 7 / 9 | 8 / 7 | 5.67 / 4.49 | met | 556 |
+| fs_high_hot | 0 / 0 | 7 / 9 | 8 / 7 | 12.89 / 12.28 | met | 557 |
+| sf_low_hot | 0 / 0 | 7 / 9 | 7 / 7 | 20.98 / 19.05 | met | 547 |
+| sf_high_cold | 0 / 0 | 7 / 9 | 7 / 7 | 26.25 / 25.79 | met | 580 |
+| fs_low_hot | 0 / 0 | 7 / 9 | 8 / 7 | 5.90 / 4.37 | met | 503 |
+| fs_high_cold | 0 / 0 | 7 / 9 | 8 / 7 | 12.73 / 12.24 | met | 570 |
 
 ## Injected threshold and bias
 
@@ -48,18 +48,18 @@ The threshold bench, for rm_bias and the injection units of rm_sa.
 
 | crossing | no-threshold trip (mV) | low p (mV, 7.5 to 12.5) | low n (mV, 7.5 to 12.5) | high p (mV, 16 to 24) | high n (mV, 16 to 24) | low against static (mV, at most 0.5) | high against static (mV, at most 1) | injected charge (%, at least 95) | replica drain (V, at least 0.3) | result | time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_low_hot | -0.000 | 11.11 | 11.11 | 22.20 | 22.20 | 0.059 | 0.106 | 100.34 | 0.456 | met | 89 |
-| ss_low_hot | -0.000 | 11.10 | 11.10 | 22.20 | 22.20 | 0.035 | 0.082 | 100.23 | 0.360 | met | 89 |
-| ss_cold_bcs | -0.000 | 9.78 | 9.78 | 19.56 | 19.56 | 0.035 | 0.082 | 100.33 | 0.315 | met | 101 |
-| tt_wcs | -0.000 | 9.67 | 9.67 | 19.32 | 19.32 | 0.035 | 0.059 | 100.25 | 0.484 | met | 92 |
-| sf_low_cold | -0.000 | 9.90 | 9.90 | 19.79 | 19.79 | 0.059 | 0.106 | 100.48 | 0.338 | met | 88 |
-| sf_high_hot | -0.000 | 9.79 | 9.79 | 19.57 | 19.57 | 0.012 | 0.012 | 100.03 | 0.603 | met | 87 |
-| fs_low_cold | -0.000 | 10.06 | 10.06 | 20.11 | 20.11 | 0.035 | 0.082 | 100.22 | 0.374 | met | 84 |
-| fs_high_hot | -0.000 | 10.02 | 10.02 | 20.00 | 20.00 | 0.082 | 0.129 | 100.55 | 0.641 | met | 84 |
-| sf_low_hot | -0.000 | 11.06 | 11.06 | 22.15 | 22.15 | 0.035 | 0.106 | 100.40 | 0.387 | met | 90 |
-| sf_high_cold | -0.000 | 8.76 | 8.76 | 17.53 | 17.53 | 0.012 | 0.035 | 100.18 | 0.554 | met | 94 |
-| fs_low_hot | -0.000 | 11.22 | 11.22 | 22.39 | 22.39 | 0.082 | 0.152 | 100.41 | 0.426 | met | 87 |
-| fs_high_cold | -0.000 | 9.01 | 9.01 | 18.01 | 18.01 | 0.059 | 0.106 | 100.53 | 0.589 | met | 86 |
+| ff_low_hot | -0.000 | 10.45 | 10.45 | 20.90 | 20.90 | 0.035 | 0.082 | 100.44 | 0.456 | met | 117 |
+| ss_low_hot | -0.000 | 10.46 | 10.46 | 20.90 | 20.90 | 0.035 | 0.059 | 100.32 | 0.360 | met | 103 |
+| ss_cold_bcs | -0.000 | 9.21 | 9.21 | 18.40 | 18.40 | 0.035 | 0.059 | 100.35 | 0.315 | met | 127 |
+| tt_wcs | -0.000 | 9.10 | 9.10 | 18.19 | 18.19 | 0.035 | 0.059 | 100.34 | 0.485 | met | 120 |
+| sf_low_cold | -0.000 | 9.32 | 9.32 | 18.64 | 18.64 | 0.059 | 0.106 | 100.59 | 0.338 | met | 112 |
+| sf_high_hot | -0.000 | 9.22 | 9.22 | 18.45 | 18.45 | 0.012 | 0.035 | 100.21 | 0.603 | met | 109 |
+| fs_low_cold | -0.000 | 9.49 | 9.49 | 18.94 | 18.94 | 0.035 | 0.059 | 100.34 | 0.375 | met | 101 |
+| fs_high_hot | -0.000 | 9.42 | 9.42 | 18.84 | 18.84 | 0.059 | 0.129 | 100.70 | 0.641 | met | 106 |
+| sf_low_hot | -0.000 | 10.42 | 10.42 | 20.84 | 20.84 | 0.035 | 0.082 | 100.43 | 0.387 | met | 98 |
+| sf_high_cold | -0.000 | 8.25 | 8.25 | 16.53 | 16.53 | 0.012 | 0.059 | 100.37 | 0.554 | met | 112 |
+| fs_low_hot | -0.000 | 10.56 | 10.56 | 21.08 | 21.08 | 0.059 | 0.106 | 100.55 | 0.427 | met | 109 |
+| fs_high_cold | -0.000 | 8.49 | 8.49 | 16.96 | 16.96 | 0.059 | 0.106 | 100.63 | 0.590 | met | 114 |
 
 ## Read history
 
@@ -67,18 +67,18 @@ The history bench, for rm_sa.
 
 | crossing | trip after a 1 (mV) | trip after a 0 (mV) | difference (mV, at most 0.25) | result | time (s) |
 |---|---|---|---|---|---|
-| ff_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 54 |
-| ss_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 52 |
-| ss_cold_bcs | -0.2829 | 0.3045 | **0.5874 missed** | **missed** read_history | 59 |
-| tt_wcs | -0.0087 | -0.0087 | 0.0000 | met | 57 |
-| sf_low_cold | -0.0087 | -0.0087 | 0.0000 | met | 60 |
-| sf_high_hot | -0.0087 | -0.0087 | 0.0000 | met | 62 |
-| fs_low_cold | -0.0087 | -0.0087 | 0.0000 | met | 54 |
-| fs_high_hot | -0.0087 | -0.0087 | 0.0000 | met | 57 |
-| sf_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 52 |
-| sf_high_cold | -0.0087 | -0.0087 | 0.0000 | met | 61 |
-| fs_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 51 |
-| fs_high_cold | -0.0087 | -0.0087 | 0.0000 | met | 61 |
+| ff_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 72 |
+| ss_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 77 |
+| ss_cold_bcs | -0.4003 | 0.3829 | **0.7832 missed** | **missed** read_history | 76 |
+| tt_wcs | -0.0087 | -0.0087 | 0.0000 | met | 87 |
+| sf_low_cold | -0.0087 | -0.0087 | 0.0000 | met | 83 |
+| sf_high_hot | -0.0087 | -0.0087 | 0.0000 | met | 81 |
+| fs_low_cold | -0.0087 | -0.0087 | 0.0000 | met | 75 |
+| fs_high_hot | -0.0087 | -0.0087 | 0.0000 | met | 76 |
+| sf_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 72 |
+| sf_high_cold | -0.0087 | -0.0087 | 0.0000 | met | 81 |
+| fs_low_hot | -0.0087 | -0.0087 | 0.0000 | met | 66 |
+| fs_high_cold | -0.0087 | -0.0087 | 0.0000 | met | 77 |
 
 ## Read cycle and common mode
 
@@ -86,18 +86,18 @@ The read bench, for rm_sa, rm_sactl and rm_colsw.
 
 | crossing | read cycle (ns, at most 20) | SAE to DOUT (ns, at most 4.5) | common mode at evaluate (mV, at most 50) | result | time (s) |
 |---|---|---|---|---|---|
-| ff_low_hot | 17.77 | 2.27 | 36.94 | met | 16 |
-| ss_low_hot | 18.75 | 3.25 | 9.22 | met | 17 |
-| ss_cold_bcs | 18.36 | 2.86 | 6.68 | met | 16 |
-| tt_wcs | 17.54 | 2.04 | 38.71 | met | 15 |
-| sf_low_cold | 17.73 | 2.23 | 22.78 | met | 18 |
-| sf_high_hot | 17.39 | 1.89 | **67.06 missed** | **missed** read_common_mode | 15 |
-| fs_low_cold | 17.88 | 2.38 | 18.70 | met | 16 |
-| fs_high_hot | 17.48 | 1.98 | 48.93 | met | 15 |
-| sf_low_hot | 18.11 | 2.61 | 31.90 | met | 15 |
-| sf_high_cold | 17.00 | 1.50 | **52.97 missed** | **missed** read_common_mode | 16 |
-| fs_low_hot | 18.29 | 2.79 | 19.25 | met | 15 |
-| fs_high_cold | 17.05 | 1.55 | 40.99 | met | 14 |
+| ff_low_hot | 17.83 | 2.33 | 1.68 | met | 19 |
+| ss_low_hot | 18.84 | 3.34 | 13.40 | met | 19 |
+| ss_cold_bcs | 18.45 | 2.95 | 21.61 | met | 19 |
+| tt_wcs | 17.58 | 2.08 | 0.46 | met | 19 |
+| sf_low_cold | 17.79 | 2.29 | 19.32 | met | 19 |
+| sf_high_hot | 17.44 | 1.94 | 19.84 | met | 19 |
+| fs_low_cold | 17.94 | 2.44 | 11.32 | met | 19 |
+| fs_high_hot | 17.53 | 2.03 | 11.21 | met | 19 |
+| sf_low_hot | 18.18 | 2.68 | 3.89 | met | 21 |
+| sf_high_cold | 17.03 | 1.53 | 0.19 | met | 22 |
+| fs_low_hot | 18.36 | 2.86 | 7.76 | met | 23 |
+| fs_high_cold | 17.09 | 1.59 | 1.07 | met | 24 |
 
 ## Input-referred noise
 
@@ -105,23 +105,21 @@ The noise bench, for rm_sa.
 
 | crossing | gain at decision | noise at decision (mV, at most 1) | result | time (s) |
 |---|---|---|---|---|
-| ff_low_hot | 1.769 | 0.815 | met | 5 |
-| ss_low_hot | 1.606 | 0.918 | met | 5 |
-| ss_cold_bcs | 1.814 | 0.661 | met | 5 |
-| tt_wcs | 1.920 | 0.713 | met | 5 |
-| sf_low_cold | 1.948 | 0.633 | met | 5 |
-| sf_high_hot | 1.834 | 0.879 | met | 5 |
-| fs_low_cold | 1.923 | 0.589 | met | 5 |
-| fs_high_hot | 1.878 | 0.809 | met | 5 |
-| sf_low_hot | 1.666 | 0.902 | met | 5 |
-| sf_high_cold | 2.049 | 0.634 | met | 5 |
-| fs_low_hot | 1.703 | 0.816 | met | 5 |
-| fs_high_cold | 2.106 | 0.585 | met | 5 |
+| ff_low_hot | 1.735 | 0.802 | met | 7 |
+| ss_low_hot | 1.574 | 0.901 | met | 9 |
+| ss_cold_bcs | 1.773 | 0.650 | met | 12 |
+| tt_wcs | 1.884 | 0.703 | met | 8 |
+| sf_low_cold | 1.889 | 0.629 | met | 12 |
+| sf_high_hot | 1.797 | 0.869 | met | 9 |
+| fs_low_cold | 1.883 | 0.580 | met | 9 |
+| fs_high_hot | 1.849 | 0.797 | met | 8 |
+| sf_low_hot | 1.623 | 0.893 | met | 7 |
+| sf_high_cold | 2.003 | 0.629 | met | 8 |
+| fs_low_hot | 1.673 | 0.800 | met | 7 |
+| fs_high_cold | 2.073 | 0.577 | met | 9 |
 
 ## Rows missed and runs failed
 
-- history at ss_cold_bcs, row read_history missed: 0.587402 mV (at most 0.25) at ss_cold_bcs
-- read at sf_high_hot, row read_common_mode missed: 67.06142 mV (at most 50) at sf_high_hot
-- read at sf_high_cold, row read_common_mode missed: 52.97129 mV (at most 50) at sf_high_cold
+- history at ss_cold_bcs, row read_history missed: 0.783203 mV (at most 0.25) at ss_cold_bcs
 
 Each run's output and logs are in its own folder under build/crossings.
