@@ -97,3 +97,6 @@ Three attempts are recorded; static_threshold_low and static_threshold_high stay
 
 ## Thresholds with mismatch above their windows at ss_cold
 On the extraction the high range with mismatch reached 24.75 mV at ss_cold sample 2 (CI run on commit 9f9fc63), and after the wider PMOS equalizer the low range reached 12.52 mV there as well (CI run on commit e7332cc), against 24 and 12.5 mV. The mismatch-free trips ran from 18.51 to 23.69 mV (high) and 9.18 to 11.63 mV (low), so the range sat about 1.1 mV above the middle of the window: the extraction adds the dynamic share at ss_cold that the schematic, on which the reference was centred, does not have. The reference went from 48 to 51 fingers, which centres the extracted range; `signoff sim` of the threshold bench at ss_cold and ff_hot then gave 17.45 to 22.41 mV (high) and 8.65 to 10.99 mV (low) without mismatch, and at most 23.42 and 11.97 mV with it.
+
+## Read history at the ss, bcs crossing
+The crossings run on commit 38a41ec (schematics) put 0.78 mV between the trips after a latched 1 and a latched 0 at ss, 1.08 V, -20 C with bcs passives, against 0.25 mV; the run on commit fa0474d had given 0.59 mV there, before the PMOS equalizer was widened. The same bench at ss_cold with wcs passives gives 0.16 mV in CI, and every other crossing gives 0. The cause has not been found yet and no attempt is recorded; the case stands in the pending list.
