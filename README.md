@@ -12,7 +12,7 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
  rm_ctrl (SystemVerilog): settling wait, enrolment, read-back, mask and value pins to an external NVM
 ```
 
-The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off cancels, and the common mode does not step when evaluate starts. The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.62 mV at ff_hot and 0.95 mV at tt, and up to 1.93 mV above it at ss_cold (see the results).
+The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off largely cancels, and the common mode starts evaluate within 39.2 mV of its held level (see the results). The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.62 mV at ff_hot and 0.95 mV at tt, and up to 1.93 mV above it at ss_cold (see the results).
 
 A source that is switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate down to VPC, far longer than one precharge. The controller therefore reads every cell with the p threshold, then every cell with the n threshold, then every cell once more with no threshold, and holds each new select for 40 clock cycles (200 ns) in precharge before the first read of its pass.
 
@@ -99,7 +99,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 38a41ec, with an empty HOME, took 1732 s (28.9 minutes) on 8 cores, against a budget of 30 minutes (1800 s); the two runs before it, on commits 9f9fc63 and e7332cc, took 1617 and 1612 s. The run on commit 935cbab, which changed only documents, took 1871 s, over the budget: the same work runs 1612 to 1871 s on this machine, and the budget is open in `signoff/pending`. The table gives the spans of the run on 38a41ec; on 935cbab the threshold bench spanned 793 s and the balance bench 219 s. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
+`.ci/run` on a clean clone of commit 38a41ec, with an empty HOME, took 1732 s (28.9 minutes) on 8 cores, against a budget of 30 minutes (1800 s); the two runs before it, on commits 9f9fc63 and e7332cc, took 1617 and 1612 s. The run on commit 935cbab, which changed only documents, took 1871 s, over the budget, and the run on commit 7573036, which only added the printing of the pending list, took 1583 s: the same work runs 1583 to 1871 s on this machine, and the budget is open in `signoff/pending`. The table gives the spans of the run on 38a41ec; on 935cbab the threshold bench spanned 793 s and the balance bench 219 s. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
 
 | step | runs | transients a run | wall |
 |---|---|---|---|

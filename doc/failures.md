@@ -93,7 +93,7 @@ The read bench put the common mode at the start of evaluate 25 mV (tt), 17 mV (s
 After the shields (the first attempt, under "Dynamic offset on the extraction"), the transient trip at ss_cold, -20 C, still lay up to 0.74 mV (low range) and 1.93 mV (high range) above the static balance, against 0.5 and 1 mV, while tt and ff_hot met both rows. At ss_cold the amplifier's supply sits about 0.45 V above SA and SB, so the NMOS latch pair is below threshold at SAE and regeneration waits about 1 ns for the PMOS head; at the static balance SA-SB at the end of evaluate is 0.17 mV, but the injected side gains about 2 mV of equivalent input during that window. Two more attempts, on scratch copies of the extracted netlist, threshold deck at ss_cold, high range, p read:
 2. The PMOS head switched on before the NMOS tail (LAT driven from LAT_N in rm_sactl): worse; a read at the balance plus 2 mV still resolved the wrong way 2.5 ns into the latch.
 3. The NMOS latch pair twice as wide: the trip fell by about 0.5 mV and stayed about 1.5 mV above the static balance, with more load on SA and SB. Not kept.
-Three attempts are recorded; static_threshold_low and static_threshold_high stay in the pending list with their best figures from CI, and with them the high-range mismatch rows of ss_cold, whose one sample over 24 mV carries this share.
+Three attempts are recorded; static_threshold_low and static_threshold_high stay in the pending list with their best figures from CI. The high-range mismatch rows at ss_cold, whose one sample over 24 mV carried this share, are met since the reference was centred (below).
 
 ## Thresholds with mismatch above their windows at ss_cold
 On the extraction the high range with mismatch reached 24.75 mV at ss_cold sample 2 (CI run on commit 9f9fc63), and after the wider PMOS equalizer the low range reached 12.52 mV there as well (CI run on commit e7332cc), against 24 and 12.5 mV. The mismatch-free trips ran from 18.51 to 23.69 mV (high) and 9.18 to 11.63 mV (low), so the range sat about 1.1 mV above the middle of the window: the extraction adds the dynamic share at ss_cold that the schematic, on which the reference was centred, does not have. The reference went from 48 to 51 fingers, which centres the extracted range; `signoff sim` of the threshold bench at ss_cold and ff_hot then gave 17.45 to 22.41 mV (high) and 8.65 to 10.99 mV (low) without mismatch, and at most 23.42 and 11.97 mV with it.
