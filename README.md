@@ -99,7 +99,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 38a41ec, with an empty HOME, took 1732 s (28.9 minutes) on 8 cores, against a budget of 30 minutes (1800 s); the two runs before it, on commits 9f9fc63 and e7332cc, took 1617 and 1612 s. The run on commit 935cbab, which changed only documents, took 1871 s, over the budget, and the run on commit 7573036, which only added the printing of the pending list, took 1583 s: the same work runs 1583 to 1871 s on this machine, and the budget is open in `signoff/pending`. The table gives the spans of the run on 38a41ec; on 935cbab the threshold bench spanned 793 s and the balance bench 219 s. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
+`.ci/run` on a clean clone of commit 38a41ec, with an empty HOME, took 1732 s (28.9 minutes) on 8 cores, against a budget of 30 minutes (1800 s); the two runs before it, on commits 9f9fc63 and e7332cc, took 1617 and 1612 s. The run on commit 935cbab, which changed only documents, took 1871 s, over the budget, and the run on commit 7573036, which only added the printing of the pending list, took 1583 s, and the run on commit 865ad8d, which changed only documents, took 1427 s: the same work runs 1427 to 1871 s on this machine, and the budget is open in `signoff/pending`. The table gives the spans of the run on 38a41ec; on 935cbab the threshold bench spanned 793 s and the balance bench 219 s. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
 
 | step | runs | transients a run | wall |
 |---|---|---|---|
