@@ -9,22 +9,29 @@ Iref vdd iref {iref}
 Riref vdd iref 10meg
 Ciref vdd iref 0.2p
 
-* clock, reset, start and range through 1 kOhm
-Vclk clk_src 0 PULSE(0 {vdd} 2.5n {tedge} {tedge} 2.4n 5n)
+* The 200 MHz clock reaches only the controller, so it is a digital source. Drawn as an analog
+* pulse through 1 kOhm, its 720 edges each cut the analog time step: a scratch run at tt on the CI
+* run folder of commit 865ad8d took 51447 time points and 502 s that way, and 28672 points and
+* 303 s this way, with the same decision record. Its first rise at 2.57 ns is where that pulse
+* crossed VDD/2 through its RC and the bridge's 10 ps.
+Vclk_cntl clk_cntl 0 0
+aclk clk_cntl d_clk clock_200m
+.model clock_200m d_osc(cntl_array=[0 1] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=-5.04
++ rise_delay=1p fall_delay=1p)
+
+* reset, start and range through 1 kOhm
 Vrst rst_src 0 PWL(0 0 30n 0 {30n+tedge} {vdd})
 Vstart start_src 0 PWL(0 0 40n 0 {40n+tedge} {vdd} 50n {vdd} {50n+tedge} 0)
 Vrange range_src 0 {vdd}
-Rclk clk_src clk 1k
 Rrst rst_src rst_n 1k
 Rstart start_src start 1k
 Rrange_sel range_src range_sel 1k
-Cclk clk 0 {logic_load}
 Crst rst_n 0 {logic_load}
 Cstart start 0 {logic_load}
 Crange range_sel 0 {logic_load}
 
 * controller with its decision record
-abench [clk rst_n start range_sel dout] [d_clk d_rst_n d_start d_range_sel d_dout] to_logic
+abench [rst_n start range_sel dout] [d_rst_n d_start d_range_sel d_dout] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 actrl [d_clk d_rst_n d_start d_range_sel d_dout] [d_wl_en15 d_wl_en14 d_wl_en13 d_wl_en12 d_wl_en11 d_wl_en10 d_wl_en9 d_wl_en8 d_wl_en7 d_wl_en6 d_wl_en5 d_wl_en4 d_wl_en3 d_wl_en2 d_wl_en1 d_wl_en0 d_csel_n d_pre_n d_sae d_p_th d_n_th d_range d_done] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_cosim.vvp"] delay=100p
