@@ -4,9 +4,10 @@
 .include single_read.inc
 .param iref=5u
 
-* cell 0 input, +dV/2 and -dV/2 about VG
-Vga vga0 vg 0
-Vgb vg vgb0 0
+* cell 0 input, +dV/2 and -dV/2 about VG, both from the one source vdv that carries dV
+Vdv dv 0 0
+Ega vga0 vg dv 0 0.5
+Egb vg vgb0 dv 0 0.5
 
 .control
 set num_threads=1

@@ -1,45 +1,61 @@
 * static balance point, included inside a .control block
-* Needs vector balance_start (V, near the balance), sources vga and vgb carrying +dV/2 and -dV/2,
-* the evaluate hold veval_sel and nodes xread.sa and xread.sb. Secant steps on SA-SB in a held
-* evaluate, driven with +dV/2 and -dV/2 as the trip search drives it. Leaves the point in vector balance.
+* Needs vector balance_start (V, near the balance), the source vdv carrying dV (the bench applies
+* +dV/2 and -dV/2 from it, as the trip search drives it), the evaluate hold veval_sel and nodes
+* xread.sa and xread.sb. Leaves the point in vector balance.
+*
+* One DC sweep of dV over balance_start +-25 mV in 0.5 mV steps, in a held evaluate: after its first
+* point each step starts from the last solution, so the sweep costs about two operating points where
+* a secant search from scratch took six. The balance is the sign change of SA-SB nearest the start,
+* placed by linear interpolation; on the extracted column at tt a sweep in 0.01 mV steps moved it by
+* 0.015 uV (scratch run on the CI run folder of commit 36f102a).
 
 setplot const
+let balance_span = 25m
+let balance_step = 0.5m
+let balance_lo = balance_start - balance_span
+let balance_hi = balance_start + balance_span + balance_step / 2
 alter veval_sel dc = 1
-let balance_x0 = balance_start
-let balance_x1 = balance_start + 0.5m
-let balance_half = balance_x0 / 2
-alter vga dc = $&balance_half
-alter vgb dc = $&balance_half
-op
+dc vdv $&balance_lo $&balance_hi $&balance_step
 let balance_y = v(xread.sa) - v(xread.sb)
-set balance_y0_value = $&balance_y
+let balance_n = length(balance_y)
+let balance_best = -1
+let balance_k = 0
+while balance_k < balance_n - 1
+  let balance_ya = balance_y[balance_k]
+  let balance_yb = balance_y[balance_k + 1]
+  let balance_cross = 0
+  if balance_ya > 0
+    if balance_yb <= 0
+      let balance_cross = 1
+    end
+  end
+  if balance_ya < 0
+    if balance_yb >= 0
+      let balance_cross = 1
+    end
+  end
+  if balance_cross = 1
+    let balance_xa = balance_lo + balance_k * balance_step
+    let balance_x = balance_xa - balance_ya * balance_step / (balance_yb - balance_ya)
+    if balance_best < 0
+      let balance_best = 1
+      let balance_at = balance_x
+    else
+      if abs(balance_x - balance_start) < abs(balance_at - balance_start)
+        let balance_at = balance_x
+      end
+    end
+  end
+  let balance_k = balance_k + 1
+end
+if balance_best < 0
+  echo Error: balance search found no sign change of SA-SB within 25 mV of dV = $&balance_start
+  let balance_at = balance_start
+end
+set balance_value = $&balance_at
+
+* the sweep's plot is dropped, so the const plot keeps only the result
 setplot const
 destroy all
-let balance_y0 = $balance_y0_value
-repeat 5
-  let balance_half = balance_x1 / 2
-  alter vga dc = $&balance_half
-  alter vgb dc = $&balance_half
-  op
-  let balance_y = v(xread.sa) - v(xread.sb)
-  set balance_y1_value = $&balance_y
-  setplot const
-  destroy all
-  let balance_y1 = $balance_y1_value
-  if abs(balance_x1 - balance_x0) < 0.1u
-    break
-  end
-  if balance_y1 = balance_y0
-    echo Error: balance search met a flat step at dV = $&balance_x1
-    break
-  end
-  let balance_next = balance_x1 - balance_y1 * (balance_x1 - balance_x0) / (balance_y1 - balance_y0)
-  let balance_x0 = balance_x1
-  let balance_y0 = balance_y1
-  let balance_x1 = balance_next
-end
-if abs(balance_x1 - balance_x0) > 1u
-  echo Error: balance search did not settle, last step $&balance_x0 to $&balance_x1
-end
-let balance = balance_x1
+let balance = $balance_value
 alter veval_sel dc = 0

@@ -9,8 +9,9 @@ Vsae sae_s 0 PWL(0 0 15n 0 {15n+tedge} {vdd} 20n {vdd} {20n+tedge} 0 35n 0 {35n+
 Vwl0 wl_en0_s 0 {vdd}
 
 * The first read sees +-30 mV, so it latches hard; the trip search moves the second read only.
-Vga vga0 first_a 0
-Vgb first_b vgb0 0
+Vdv dv 0 0
+Ega vga0 first_a dv 0 0.5
+Egb first_b vgb0 dv 0 0.5
 Vfirst_a first_a vg PWL(0 15m 20n 15m {20n+tedge} 0)
 Vfirst_b vg first_b PWL(0 15m 20n 15m {20n+tedge} 0)
 .option method=gear

@@ -4,9 +4,10 @@
 .include single_read.inc
 .param iref=5u
 
-* cell 0 input, +dV/2 and -dV/2 about VG
-Vga vga0 vg 0
-Vgb vg vgb0 0
+* cell 0 input, +dV/2 and -dV/2 about VG, both from the one source vdv that carries dV
+Vdv dv 0 0
+Ega vga0 vg dv 0 0.5
+Egb vg vgb0 dv 0 0.5
 .option method=gear
 
 .control
@@ -28,17 +29,15 @@ let offset_mv = trip * 1000
 print offset_mv
 
 * preamplifier gain at the decision, half a millivolt either side of the trip
-let gain_half = (trip + 0.5m) / 2
-alter vga dc = $&gain_half
-alter vgb dc = $&gain_half
+let gain_dv = trip + 0.5m
+alter vdv dc = $&gain_dv
 tran 100p 15n
 meas tran gain_sa find v(xread.sa) at=14.9n
 meas tran gain_sb find v(xread.sb) at=14.9n
 let gain_out = gain_sa - gain_sb
 set gain_plus = $&gain_out
-let gain_half = (trip - 0.5m) / 2
-alter vga dc = $&gain_half
-alter vgb dc = $&gain_half
+let gain_dv = trip - 0.5m
+alter vdv dc = $&gain_dv
 tran 100p 15n
 meas tran gain_sa find v(xread.sa) at=14.9n
 meas tran gain_sb find v(xread.sb) at=14.9n

@@ -4,9 +4,10 @@
 .include single_read.inc
 .param iref=5u
 
-* cell 0 input, +dV/2 and -dV/2 about VG
-Vga vga0 vg 0
-Vgb vg vgb0 0
+* cell 0 input, +dV/2 and -dV/2 about VG, both from the one source vdv that carries dV
+Vdv dv 0 0
+Ega vga0 vg dv 0 0.5
+Egb vg vgb0 dv 0 0.5
 .option method=gear
 
 .control
@@ -108,17 +109,15 @@ print static_low_diff_mv static_high_diff_mv
 alter vrange_sel dc = 1
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
-let charge_half = $high_p_balance / 2
-alter vga dc = $&charge_half
-alter vgb dc = $&charge_half
+let charge_dv = $high_p_balance
+alter vdv dc = $&charge_dv
 alter veval_sel dc = 1
 op
 let charge_dc = @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 set charge_dc_a = $&charge_dc
 alter veval_sel dc = 0
-let charge_half = $high_p_trip / 2
-alter vga dc = $&charge_half
-alter vgb dc = $&charge_half
+let charge_dv = $high_p_trip
+alter vdv dc = $&charge_dv
 save @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 tran 50p 15n
 let charge_current = @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
@@ -128,18 +127,16 @@ set charge_share_a_value = $&charge_share_a
 
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-let charge_half = $high_n_balance / 2
-alter vga dc = $&charge_half
-alter vgb dc = $&charge_half
+let charge_dv = $high_n_balance
+alter vdv dc = $&charge_dv
 alter veval_sel dc = 1
 save all
 op
 let charge_dc = @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xma.nsg13_lv_nmos[ids]
 set charge_dc_b = $&charge_dc
 alter veval_sel dc = 0
-let charge_half = $high_n_trip / 2
-alter vga dc = $&charge_half
-alter vgb dc = $&charge_half
+let charge_dv = $high_n_trip
+alter vdv dc = $&charge_dv
 save @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 tran 50p 15n
 let charge_current = @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xma.nsg13_lv_nmos[ids]

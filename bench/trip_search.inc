@@ -1,7 +1,8 @@
 * trip search, included inside a .control block
-* Needs vectors trip_lo, trip_hi (dV bracket, V), trip_steps, trip_tstep, trip_tstop, sources vga and vgb
-* carrying +dV/2 and -dV/2, and the latch nodes xread.sa and xread.sb. Each step is decided on the
-* sign of SA-SB at trip_tstop, about 2.5 ns into the latch. Leaves the trip point in vector trip.
+* Needs vectors trip_lo, trip_hi (dV bracket, V), trip_steps, trip_tstep, trip_tstop, the source vdv
+* carrying dV (the bench applies +dV/2 and -dV/2 from it), and the latch nodes xread.sa and
+* xread.sb. Each step is decided on the sign of SA-SB at trip_tstop, about 2.5 ns into the latch.
+* Leaves the trip point in vector trip.
 
 setplot const
 let trip_low = trip_lo
@@ -12,9 +13,7 @@ let trip_done = 0
 repeat $&trip_steps
   if trip_done = 0
     let trip_mid = (trip_low + trip_high) / 2
-    let trip_half = trip_mid / 2
-    alter vga dc = $&trip_half
-    alter vgb dc = $&trip_half
+    alter vdv dc = $&trip_mid
     let trip_split = 0
     let trip_wait = trip_tstop
 

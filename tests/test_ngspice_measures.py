@@ -77,6 +77,13 @@ def test_balance_search_finds_known_point(tmp_path, balance):
     assert value(log, "balance") == pytest.approx(balance, abs=1e-6)
 
 
+@pytest.mark.parametrize("balance", [26e-3, -30e-3])
+def test_balance_outside_sweep_fails(tmp_path, balance):
+    # the sweep covers 25 mV either side of its start, here 0
+    log = run_case(tmp_path, "balance_known.sp", [(".param balance_true=4.21m", f".param balance_true={balance}")])
+    assert "Error: balance search found no sign change" in log
+
+
 def test_balance_search_without_hold_fails(tmp_path):
     # an output that never moves, as a held evaluate that does not hold would give
     log = run_case(tmp_path, "balance_known.sp", [("0.6 - v(hold)", "0.6 - 0 * v(hold)")])

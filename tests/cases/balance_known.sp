@@ -2,8 +2,9 @@
 .param balance_true=4.21m gain=6
 Vsup vdd 0 1.2
 Vg vg 0 0.5
-Vga vga vg 0
-Vgb vg vgb 0
+Vdv dv 0 0
+Ega vga vg dv 0 0.5
+Egb vg vgb dv 0 0.5
 Veval_sel eval_sel 0 0
 xread vga vgb eval_sel amplifier
 .subckt amplifier inp inn hold

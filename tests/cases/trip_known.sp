@@ -2,8 +2,9 @@
 .param trip_true=3.37m
 Vsup vdd 0 1.2
 Vg vg 0 0.5
-Vga vga vg 0
-Vgb vg vgb 0
+Vdv dv 0 0
+Ega vga vg dv 0 0.5
+Egb vg vgb dv 0 0.5
 xread vga vgb vdd comparator
 .subckt comparator inp inn vdd
 * SA falls when MA wins, that is when dV lies above the trip
