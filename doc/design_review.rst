@@ -261,9 +261,10 @@ extracted where the README says so.
      - Each bisection step is decided on the sign of SA-SB 2.5 ns into the latch
        (17.5 ns transients). A read still balanced by then gets 3 ns more, and if it
        is still balanced the search ends there. The read bench alone times the latch.
-     - CI wall time in the README: 1732 s on 8 cores on a clean clone of commit
-       38a41ec, 1427 to 1871 s in six runs up to commit 865ad8d; *open* as ``ci_budget`` in
-       ``signoff/pending``; ``tests/test_ngspice_measures.py``.
+     - CI wall time in the README: 1302 s on 8 cores on a clean clone of commit
+       b9487c2, after the column's clock became a digital source, operating points
+       went straight to gmin stepping and balance searches became DC sweeps (1427 to
+       1871 s in six runs up to commit 865ad8d before); ``tests/test_ngspice_measures.py``.
    * - FR-6
      - The defect flag is blind to a dead injection or a stuck DOUT.
      - serious

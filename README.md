@@ -22,7 +22,7 @@ The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with ev
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 38a41ec, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below); the schematic figures of rm_sa are those of the failure notes. Where a row has a range, the worst value is given. No figure comes from the model, which is not built.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit b9487c2 (the same, to the digits shown, as on commit 38a41ec), corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below); the schematic figures of rm_sa are those of the failure notes. Where a row has a range, the worst value is given. No figure comes from the model, which is not built.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
@@ -99,20 +99,26 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 38a41ec, with an empty HOME, took 1732 s (28.9 minutes) on 8 cores, against a budget of 30 minutes (1800 s); the two runs before it, on commits 9f9fc63 and e7332cc, took 1617 and 1612 s. The run on commit 935cbab, which changed only documents, took 1871 s, over the budget, and the run on commit 7573036, which only added the printing of the pending list, took 1583 s, and the run on commit 865ad8d, which changed only documents, took 1427 s: the same work runs 1427 to 1871 s on this machine, and the budget is open in `signoff/pending`. The table gives the spans of the run on 38a41ec; on 935cbab the threshold bench spanned 793 s and the balance bench 219 s. signoff runs up to eight ngspice runs at once, one thread each. Spans below are wall clock from the run's own files, and they overlap.
+`.ci/run` on a clean clone of commit b9487c2, with an empty HOME, took 1302 s (21.7 minutes) on 8 cores, against a budget of 30 minutes (1800 s). Before the three changes below, the same work took 1427 to 1871 s in six runs on commits 9f9fc63 to 865ad8d, one of them over the budget; the run on commit 36f102a, with the first two changes, took 1342 s. signoff runs up to eight ngspice runs at once, one thread each, so the spec check is bound by the sum of its runs' times: 9514 core-seconds on b9487c2 against 10350 on 865ad8d. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when it runs alone (offset sample 1 at tt and at ss_cold, alone against inside the CI run on commit 36f102a).
 
-| step | runs | transients a run | wall |
-|---|---|---|---|
-| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one of 1800 ns | 543 s |
-| offset, 3 corners by 30 samples | 90 | 8 to 10 trip reads of 17.5 ns (20.5 ns when a read is still balanced) and 2 of 15 ns | 993 s |
-| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 searches of 8 trip reads, and 2 charge transients | 665 s (173 to 252 s a run) |
-| balance, held-evaluate DC | 9 | none | 147 s |
-| read history | 3 | 20 of 37.5 ns | 165 s |
-| read cycle | 3 | one of 86 ns | 44 s |
-| noise | 3 | 2, and a .noise | 25 s |
-| supply current | 1 | one of 900 ns | 126 s |
-| whole spec check of rhombus_mark | | | 1621 s |
-| planted fault crossed_steering, 9 balance runs | 9 | none | 81 s |
-| pytest, controller bench, drawing, own rules, kit LVS, and signoff run of rm_sa (DRC, LVS, extraction, the amplifier alone at 3 corners with one transient of 55 ns) | 3 | | about 30 s in all |
+- The column bench's 200 MHz clock is a digital source into the controller. As an analog pulse it forced a short time step at each of its 720 edges: a column run at tt went from 51447 time points and 502 s to 28672 points and 303 s, with the same decision record (scratch runs on the CI run folder of commit 865ad8d).
+- The read-path benches send every operating point straight to gmin stepping in steps of 2, since direct Newton does not converge from zero there. On eight operating points at the three corners this took 3124 iterations against 5324 (run folders of commit 865ad8d); an offset run at tt, sample 2, took 27 s instead of 52 s, with the same trip to 1e-7 mV (run folder of commit 36f102a, both alone at once).
+- Each static balance search is one DC sweep of dV in a held evaluate, where a secant search took six operating points from scratch. The balance bench went from 264 core-seconds in the CI run on commit 36f102a to 148 on b9487c2, with the same balance points to 1e-4 mV.
 
-One extracted trip transient of 17.5 ns at ss_cold, with its operating point, took 4.7 to 5.4 s on one core of an otherwise idle machine; that was timed on the drawing before the PMOS equalizer was widened, and has not been timed again. The model's runs are not built yet and are not in this budget.
+The table gives the run on b9487c2. Wall spans are taken from the run's own files and overlap; core-seconds add the runs of a step.
+
+| step | runs | work a run | wall span | core-seconds |
+|---|---|---|---|---|
+| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one transient of 1800 ns | 368 s | 2124 |
+| offset, 3 corners by 30 samples | 90 | a balance sweep, 8 to 10 trip reads of 17.5 ns (20.5 ns when a read is still balanced) and 2 of 15 ns | 723 s | 3543 (29 to 53 s a run) |
+| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 balance sweeps, 5 searches of 8 trip reads, and 2 charge transients | 544 s | 3012 (127 to 211 s a run) |
+| balance, held-evaluate DC | 9 | 5 balance sweeps | 80 s | 148 |
+| read history | 3 | 20 of 37.5 ns | 142 s | 416 |
+| read cycle | 3 | one of 86 ns | 44 s | 110 |
+| noise | 3 | 2, and a .noise | 15 s | 27 |
+| supply current | 1 | one of 900 ns | 134 s | 134 |
+| whole spec check of rhombus_mark | | | 1233 s | 9514 |
+| planted fault crossed_steering, 9 balance runs | 9 | 5 balance sweeps | 29 s | |
+| pytest, controller bench, drawing, own rules, kit LVS, and signoff run of rm_sa (DRC, LVS, extraction, the amplifier alone at 3 corners with one transient of 55 ns) | 3 | | about 40 s in all | |
+
+One extracted trip transient of 17.5 ns at ss_cold, with its operating point, took 2.95 to 3.68 s on one core of an otherwise idle machine (eight of them, timed in a scratch run on the CI run folder of commit 865ad8d with the operating point sent to gmin stepping). The model's runs are not built yet and are not in this budget.
