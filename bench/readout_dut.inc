@@ -1,9 +1,9 @@
 * read path under test: cell 0 mismatch-free with its gates split, the other 15 cells idle
-* Direct Newton does not converge from zero here (nodes such as the idle cells' inner ones are set
-* by leakage alone), so every operating point goes straight to gmin stepping, in steps of 2. In
-* scratch runs on the CI run folders of commit 865ad8d (extracted rm_sa), eight operating points at
-* the three corners took 3124 iterations against 5324 with the defaults, and a whole offset run at
-* ss_cold 35 s instead of 50 s, with the same trip to 1e-8 mV.
+* Direct Newton did not converge from zero here (at tt, within 1000 iterations; nodes such as the
+* idle cells' inner ones are set by leakage alone), so every operating point goes straight to gmin
+* stepping, in steps of 2. In scratch runs on the CI run folders of commit 865ad8d (extracted rm_sa),
+* eight operating points at the three corners took 3124 iterations against 5324 with the defaults,
+* and a whole offset run at ss_cold 35 s instead of 50 s, with the same trip to 1e-8 mV.
 .option noopiter gminfactor=2
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
