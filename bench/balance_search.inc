@@ -49,7 +49,7 @@ while balance_k < balance_n - 1
   let balance_k = balance_k + 1
 end
 if balance_best < 0
-  echo Error: balance search found no sign change of SA-SB within 25 mV of dV = $&balance_start
+  echo Error: balance search found no sign change of SA-SB within $&balance_span V of dV = $&balance_start
   let balance_at = balance_start
 end
 set balance_value = $&balance_at

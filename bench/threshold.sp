@@ -109,15 +109,13 @@ print static_low_diff_mv static_high_diff_mv
 alter vrange_sel dc = 1
 alter vpth_sel dc = 1
 alter vnth_sel dc = 0
-let charge_dv = $high_p_balance
-alter vdv dc = $&charge_dv
+alter vdv dc = $high_p_balance
 alter veval_sel dc = 1
 op
 let charge_dc = @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 set charge_dc_a = $&charge_dc
 alter veval_sel dc = 0
-let charge_dv = $high_p_trip
-alter vdv dc = $&charge_dv
+alter vdv dc = $high_p_trip
 save @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 tran 50p 15n
 let charge_current = @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
@@ -127,16 +125,14 @@ set charge_share_a_value = $&charge_share_a
 
 alter vpth_sel dc = 0
 alter vnth_sel dc = 1
-let charge_dv = $high_n_balance
-alter vdv dc = $&charge_dv
+alter vdv dc = $high_n_balance
 alter veval_sel dc = 1
 save all
 op
 let charge_dc = @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xma.nsg13_lv_nmos[ids]
 set charge_dc_b = $&charge_dc
 alter veval_sel dc = 0
-let charge_dv = $high_n_trip
-alter vdv dc = $&charge_dv
+alter vdv dc = $high_n_trip
 save @n.xarray.xcell0.xma.nsg13_lv_nmos[ids] @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids]
 tran 50p 15n
 let charge_current = @n.xarray.xcell0.xmb.nsg13_lv_nmos[ids] - @n.xarray.xcell0.xma.nsg13_lv_nmos[ids]
