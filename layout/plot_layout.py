@@ -11,7 +11,7 @@ PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "kl
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0), (30, 25), (10, 25)}
 
 
-def main(gds=GDS, png=PNG, width=600):
+def main(gds=GDS, png=PNG, width=400):
     if not os.path.exists(gds):
         sys.exit(f"plot_layout: no layout at {gds}; run layout/rm_sa.py first")
     view = lay.LayoutView()
