@@ -99,7 +99,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit b9487c2, with an empty HOME, took 1302 s (21.7 minutes) on 8 cores, against a budget of 30 minutes (1800 s). Before the three changes below, the same work took 1427 to 1871 s in six runs on commits 9f9fc63 to 865ad8d, one of them over the budget; the run on commit 36f102a, with the first two changes, took 1342 s. signoff runs up to eight ngspice runs at once, one thread each, so the spec check is bound by the sum of its runs' times: 9514 core-seconds on b9487c2 against 10350 on 865ad8d. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are (offset sample 1 at tt and at ss_cold, run four at a time, against inside the CI run on commit 36f102a).
+`.ci/run` on a clean clone of commit b9487c2, with an empty HOME, took 1302 s (21.7 minutes) on 8 cores, against a budget of 30 minutes (1800 s). Before the three changes below, the same work took 1427 to 1871 s in six runs on commits 9f9fc63 to 865ad8d, one of them over the budget; the run on commit 36f102a, with the first two changes, took 1342 s, and a later run on commit 7e94ac6, with the same benches, 1201 s. signoff runs up to eight ngspice runs at once, one thread each, so the spec check is bound by the sum of its runs' times: 9514 core-seconds on b9487c2 against 10350 on 865ad8d. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are (offset sample 1 at tt and at ss_cold, run four at a time, against inside the CI run on commit 36f102a).
 
 - The column bench's 200 MHz clock is a digital source into the controller. As an analog pulse it forced a short time step at each of its 720 edges: a column run at tt went from 51447 time points and 502 s to 28672 points and 303 s, with the same decision record (scratch runs on the CI run folder of commit 865ad8d).
 - The read-path benches send every operating point straight to gmin stepping in steps of 2, since direct Newton did not converge from zero there (at tt, within 1000 iterations). On eight operating points at the three corners this took 3124 iterations against 5324 (run folders of commit 865ad8d); an offset run at tt, sample 2, took 27 s instead of 52 s, with the same trip to 1e-7 mV (run folder of commit 36f102a, four runs at once).
