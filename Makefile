@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := $(BUILD)/column_cosim.vvp
 GDS := $(BUILD)/layout/rm_sa.gds
 
-.PHONY: all cosim layout rules lvs-kit plot demo test unit logic signoff crossings clean
+.PHONY: all cosim layout rules lvs-kit plot datasheet-plots demo test unit logic flow signoff crossings clean
 
 all: cosim layout
 
@@ -34,19 +34,28 @@ lvs-kit: $(GDS)
 plot: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
 
-# one enrolment and read-back of a fixed-seed column at typical
+# datasheet curves from the last sign-off run of signoff/rhombus_mark.toml
+datasheet-plots: cosim
+	$(PYTHON) bench/datasheet_plots.py --run $(BUILD)/signoff/rhombus_mark
+
+# enrolment and read-back of two fixed-seed columns at typical, cell by cell
 demo: cosim layout
-	signoff sim signoff/rhombus_mark.toml column --corner tt
+	$(PYTHON) bench/demo.py
 
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-logic: $(BUILD)/tb_rm_ctrl.vvp
-	vvp -n $<
+# the controller's self-checking bench around the model, and its reset test
+logic:
+	@mkdir -p $(BUILD)/logic
+	bash logic/logic_bench.sh > $(BUILD)/logic/figures.txt
+	@cat $(BUILD)/logic/figures.txt
+	grep -qx 'failures = 0' $(BUILD)/logic/figures.txt
+	grep -qx 'reset_unknowns = 0' $(BUILD)/logic/figures.txt
 
-$(BUILD)/tb_rm_ctrl.vvp: logic/rm_ctrl.sv logic/tb_rm_ctrl.sv
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -s tb_rm_ctrl -o $@ $^
+# rm_ctrl through the stock OpenROAD flow
+flow:
+	bash flow/run_flow.sh $(BUILD)/flow
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

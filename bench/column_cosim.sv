@@ -24,6 +24,7 @@ module column_cosim #(
     wire        n_th;
     wire        range;
     wire        done;
+    wire        defect;
 
     wire        nvm_we;
     wire [7:0]  nvm_addr;
@@ -39,14 +40,20 @@ module column_cosim #(
 
     assign macro = {wl_en, csel_n, pre_n, sae, p_th, n_th, range, done};
 
+    // The deck holds one transistor column, so the controller steps 16 cells with defect bounds
+    // for 16. The defect flag is left out of the record.
     rm_ctrl #(
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .ROWS         (16),
+        .COLUMNS      (1)
     ) control (
         .clk                (clk),
         .rst_n              (rst_n),
         .start              (start),
         .range_sel          (range_sel),
         .dout               (dout),
+        .pass_min           (9'd1),
+        .pass_max           (9'd15),
         .wl_en              (wl_en),
         .csel_n             (csel_n),
         .pre_n              (pre_n),
@@ -65,7 +72,8 @@ module column_cosim #(
         .decision_addr      (decision_addr),
         .decision_threshold (decision_threshold),
         .decision_bit       (decision_bit),
-        .done               (done)
+        .done               (done),
+        .defect             (defect)
     );
 
     // decision record
@@ -77,7 +85,7 @@ module column_cosim #(
         done_seen = 1'b0;
     end
 
-    // Times are those of the clock edge that sees the strobe, one cycle after DOUT was sampled.
+    // Times are those of the clock edge that sees the strobe, two cycles after DOUT was sampled.
     // Enrol, mark, read and done share one block so lines at the same time keep this order.
     always @(posedge clk) begin
         if (decision_valid && decision_threshold == 2'b01) begin

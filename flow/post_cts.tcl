@@ -1,0 +1,9 @@
+# port budgets against the built tree
+set ::clock_tree_built 1
+read_sdc $::env(RM_CTRL_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

@@ -100,3 +100,10 @@ On the extraction the high range with mismatch reached 24.75 mV at ss_cold sampl
 
 ## Read history at the ss, bcs crossing
 The crossings run on commit 38a41ec (schematics) put 0.78 mV between the trips after a latched 1 and a latched 0 at ss, 1.08 V, -20 C with bcs passives, against 0.25 mV; the run on commit fa0474d had given 0.59 mV there, before the PMOS equalizer was widened. The same bench at ss_cold with wcs passives gives 0.16 mV in CI, and every other crossing gives 0. The cause has not been found yet and no attempt is recorded; the case stands in the pending list.
+
+## Model threshold against the extracted trip
+The model bench takes the threshold from DC terms of the same sample at 27 C: the replica current I_rep, the current that each setting steers into SA or SB held at their balance levels (k I_rep), and the read cell's transconductance gm into those held nodes. Against the trips of the same run, relative to its no-threshold trip, the low range agreed within 0.39 mV (tt) and 0.82 mV (ss_cold), and the high range missed the 1 mV row (`signoff sim` of the model bench, two samples, tt and ss_cold, before the first CI run of the model). Three attempts:
+1. t = k I_rep / gm with gm the small-signal slope at the sample's offset: 1.00 to 1.04 mV at tt, 1.80 to 1.95 mV at ss_cold, the trip always above the model.
+2. gm taken as the secant from the offset to the offset plus t, which the model bench keeps, so the cell's curvature counts: the threshold moved by at most 0.03 mV and the misses stayed where they were.
+3. The best a DC threshold can reach is the balance point of a held evaluate, which the balance bench and the static_threshold rows measure on the mismatch-free amplifier. That balance itself lies 0.95 mV (tt) and 1.77 mV (ss at 27 C) below the trip (CI run on commit 7e94ac6), so no further DC term closes the gap.
+The cause is the share of the threshold that the transient adds at SAE, the one the static_threshold rows stand for. model_threshold_high stays in the pending list with its best figure until that share is removed from the circuit.
