@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -124,13 +125,13 @@ def select(setting):
 NO_THRESHOLD = {"p_th": 0, "n_th": 0, "range": 0}
 
 
-def static_deck():
-    """Sense offset, levels and noise at each temperature, and at 27 C the terms of t = k I_rep / gm"""
-    parts = ["* rhombus-mark model: sense offset, bias terms, injected current and noise\n", DUT,
+def static_deck(tag):
+    """Sense offset, levels and noise at one temperature, and at 27 C the terms of t = k I_rep / gm"""
+    temp = TEMPS[tag]
+    parts = [f"* rhombus-mark model: sense offset, levels and noise at {temp} C\n", DUT,
              ".control\nset num_threads=1\n"]
-    for tag, temp in TEMPS.items():
-        parts.append(f"""
-* {tag}, {temp} C: offset as the balance of a held evaluate, no threshold
+    parts.append(f"""
+* offset as the balance of a held evaluate, no threshold
 option temp={temp}
 {select(NO_THRESHOLD)}let balance_start = 0
 .include balance_search.inc
@@ -146,9 +147,9 @@ let vg_{tag}_v = v(vg)
 let bitline_{tag}_v = (v(bla) + v(blb)) / 2
 print vg_{tag}_v bitline_{tag}_v
 """)
-        if tag == "room":
-            parts.append(model_terms())
-        parts.append(f"""
+    if tag == "room":
+        parts.append(model_terms())
+    parts.append(f"""
 * noise at decision, referred through the gain at SAE, as in the noise bench
 alter veval_sel dc = 0
 let gain_dv = $balance_{tag} + 0.25m
@@ -173,11 +174,9 @@ alter vdv ac = 1
 noise v(xread.sa, xread.sb) vdv dec 20 1 1e11
 let noise_{tag}_mv = onoise_total / $decision_gain_value * 1000
 print noise_{tag}_mv
-alter vdv ac = 0
-setplot const
-destroy all
+.endc
+.end
 """)
-    parts.append(".endc\n.end\n")
     return "".join(parts)
 
 
@@ -222,34 +221,26 @@ alter vdv dc = $balance_room
     return text
 
 
-def trip_deck(offset, thresholds):
-    """Trips at 27 C, each threshold relative to the same sample's no-threshold trip"""
-    parts = ["* rhombus-mark model: trip searches at the enrolment temperature\n", DUT,
-             ".control\nset num_threads=1\n",
-             f"option temp={ENROL_TEMP}\n",
-             "let trip_tstep = 100p\nlet trip_tstop = 17.5n\n",
-             f"let trip_steps = {TRIP_STEPS}\n",
-             f"""
-* no threshold, about the static balance
-{select(NO_THRESHOLD)}let trip_lo = {offset - TRIP_HALF_WIDTH:.9g}
-let trip_hi = {offset + TRIP_HALF_WIDTH:.9g}
-.include trip_search.inc
-set trip_none = $&trip
-let trip_none_mv = trip * 1000
-print trip_none_mv
-"""]
-    for name, setting in SETTINGS.items():
-        shift = thresholds[name] if name.endswith("_p") else -thresholds[name]
-        parts.append(f"""
-* {name.replace('_', ' range, ')} read, about the model's threshold
-{select(setting)}let trip_lo = $trip_none + {shift - TRIP_HALF_WIDTH:.9g}
-let trip_hi = trip_lo + {2 * TRIP_HALF_WIDTH:.9g}
-.include trip_search.inc
-let trip_{name}_mv = trip * 1000
-print trip_{name}_mv
-""")
-    parts.append(".endc\n.end\n")
-    return "".join(parts)
+def trip_deck(setting, trip_lo):
+    """One trip search at 27 C, bracketed from trip_lo over 2 TRIP_HALF_WIDTH"""
+    return "".join([
+        "* rhombus-mark model: trip search at the enrolment temperature\n", DUT,
+        ".control\nset num_threads=1\n",
+        f"option temp={ENROL_TEMP}\n",
+        "let trip_tstep = 100p\nlet trip_tstop = 17.5n\n",
+        f"let trip_steps = {TRIP_STEPS}\n",
+        select(setting),
+        f"let trip_lo = {trip_lo:.9g}\n",
+        f"let trip_hi = {trip_lo + 2 * TRIP_HALF_WIDTH:.9g}\n",
+        ".include trip_search.inc\n",
+        "let trip_mv = trip * 1000\nprint trip_mv\n",
+        ".endc\n.end\n",
+    ])
+
+
+def trip_mv(work, name, setting, trip_lo):
+    found = figures(run_ngspice(work, f"model_trip_{name}.sp", trip_deck(setting, trip_lo)))
+    return need(found, ["trip_mv"], f"trip deck, {name}")[0]
 
 
 def solve_threshold(dv, held, offset, injected):
@@ -289,15 +280,19 @@ def load_columns(path, columns):
     return data
 
 
-def model_run(work, band, t_mv, terms, seed):
-    """One million-cell run of the model's equations for one range"""
+def compile_model(work):
     vvp = work / "rm_model_run.vvp"
-    if not vvp.exists():
-        compile_result = subprocess.run(
-            ["iverilog", "-g2012", "-s", "rm_model_run", "-o", str(vvp), str(ROOT / "model" / "rm_model.sv")],
-            capture_output=True, text=True)
-        if compile_result.returncode != 0:
-            raise BenchError("iverilog: " + compile_result.stderr.strip())
+    vvp.unlink(missing_ok=True)
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", "rm_model_run", "-o", str(vvp), str(ROOT / "model" / "rm_model.sv")],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog: " + result.stderr.strip())
+    return vvp
+
+
+def model_run(work, vvp, band, t_mv, terms, seed):
+    """One million-cell run of the model's equations for one range"""
     arguments = {
         "cells": CELLS[band],
         "seed": seed,
@@ -327,77 +322,92 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
     setup_files(work)
+    vvp = compile_model(work)
 
-    # offsets, levels, noise, and at 27 C the DC terms of the threshold
-    found = figures(run_ngspice(work, "model_static.sp", static_deck()))
-    offset = {tag: need(found, [f"offset_{tag}_mv"], "static deck")[0] for tag in TEMPS}
-    vg = {tag: need(found, [f"vg_{tag}_v"], "static deck")[0] for tag in TEMPS}
-    bitline = {tag: need(found, [f"bitline_{tag}_v"], "static deck")[0] for tag in TEMPS}
-    noise = {tag: need(found, [f"noise_{tag}_mv"], "static deck")[0] for tag in TEMPS}
-    rep_ua, = need(found, ["rep_ua"], "static deck")
-    injected = {name: need(found, [f"inj_{name}_ua"], "static deck")[0] * 1e-6 for name in SETTINGS}
+    # Decks that need no result of each other run side by side, each ngspice on one thread, so that a
+    # run of this bench alone (a planted fault's, for one) does not wait on one core at a time.
+    with ThreadPoolExecutor(max_workers=len(SETTINGS) + 1) as pool:
 
-    transfer = load_columns(work / "cell_transfer.txt", 2)
-    dv, held = transfer[:, 0], transfer[:, 1]
-    room_offset = offset["room"] * 1e-3
-    gm = transconductance(dv, held, room_offset)
-    if gm <= 0:
-        raise BenchError(f"cell transconductance {gm:.4g} S is not positive")
+        # offsets, levels, noise, and at 27 C the DC terms of the threshold
+        outputs = pool.map(lambda tag: run_ngspice(work, f"model_static_{tag}.sp", static_deck(tag)), TEMPS)
+        found = {}
+        for output in outputs:
+            found.update(figures(output))
+        offset = {tag: need(found, [f"offset_{tag}_mv"], "static deck")[0] for tag in TEMPS}
+        vg = {tag: need(found, [f"vg_{tag}_v"], "static deck")[0] for tag in TEMPS}
+        bitline = {tag: need(found, [f"bitline_{tag}_v"], "static deck")[0] for tag in TEMPS}
+        noise = {tag: need(found, [f"noise_{tag}_mv"], "static deck")[0] for tag in TEMPS}
+        rep_ua, = need(found, ["rep_ua"], "static deck")
+        injected = {name: need(found, [f"inj_{name}_ua"], "static deck")[0] * 1e-6 for name in SETTINGS}
 
-    print(f"rep_ua = {rep_ua:.6g}")
-    print(f"gm_us = {gm * 1e6:.6g}")
-    thresholds = {}
-    for name in SETTINGS:
-        k = abs(injected[name]) / (rep_ua * 1e-6)
-        t_linear = k * rep_ua * 1e-6 / gm
-        t = abs(solve_threshold(dv, held, room_offset, injected[name]))
-        thresholds[name] = t
-        print(f"k_{name} = {k:.6g}")
-        print(f"t_{name}_linear_mv = {t_linear * 1e3:.6g}")
-        print(f"t_{name}_mv = {t * 1e3:.6g}")
+        # temperature shift of a few hundred cells of this sample, beside the trips
+        shift_job = pool.submit(temperature_shift.run, work, vg, bitline, TEMPS)
 
-    # trips of the same sample, relative to its no-threshold trip
-    found = figures(run_ngspice(work, "model_trip.sp", trip_deck(room_offset, thresholds)))
-    trip_none, = need(found, ["trip_none_mv"], "trip deck")
-    diffs = {}
-    for name in SETTINGS:
-        trip, = need(found, [f"trip_{name}_mv"], "trip deck")
-        relative = trip - trip_none if name.endswith("_p") else trip_none - trip
-        diffs[name] = abs(thresholds[name] * 1e3 - relative)
-        print(f"trip_{name}_rel_mv = {relative:.6g}")
-    print(f"threshold_low_diff_mv = {max(diffs['low_p'], diffs['low_n']):.6g}")
-    print(f"threshold_high_diff_mv = {max(diffs['high_p'], diffs['high_n']):.6g}")
+        transfer = load_columns(work / "cell_transfer.txt", 2)
+        dv, held = transfer[:, 0], transfer[:, 1]
+        room_offset = offset["room"] * 1e-3
+        gm = transconductance(dv, held, room_offset)
+        if gm <= 0:
+            raise BenchError(f"cell transconductance {gm:.4g} S is not positive")
 
-    # temperature shift of a few hundred cells of this sample
-    shift = temperature_shift.run(work, vg, bitline, TEMPS)
-    for tag in READ_TEMPS:
-        print(f"shift_{tag}_mv = {shift[tag]:.6g}")
+        print(f"rep_ua = {rep_ua:.6g}")
+        print(f"gm_us = {gm * 1e6:.6g}")
+        thresholds = {}
+        for name in SETTINGS:
+            k = abs(injected[name]) / (rep_ua * 1e-6)
+            t_linear = k * rep_ua * 1e-6 / gm
+            t = abs(solve_threshold(dv, held, room_offset, injected[name]))
+            thresholds[name] = t
+            print(f"k_{name} = {k:.6g}")
+            print(f"t_{name}_linear_mv = {t_linear * 1e3:.6g}")
+            print(f"t_{name}_mv = {t * 1e3:.6g}")
 
-    # The p and n thresholds differ a little, so the enrolment offset carries half their difference:
-    # [x + o + n > t_p] and [x + o + n > -t_n] are [x + o' + n > t] and [x + o' + n > -t]
-    # with t = (t_p + t_n)/2 and o' = o - (t_p - t_n)/2.
-    noise_mv = max(noise.values())
-    print(f"noise_mv = {noise_mv:.6g}")
-    terms = {
-        "noise_mv": noise_mv,
-        "offset_cold_mv": offset["cold"],
-        "offset_hot_mv": offset["hot"],
-        "shift_cold_mv": shift["cold"],
-        "shift_hot_mv": shift["hot"],
-        "enrol_offset_mv": {},
-    }
-    for band in ("high", "low"):
-        t_p, t_n = thresholds[f"{band}_p"] * 1e3, thresholds[f"{band}_n"] * 1e3
-        terms["enrol_offset_mv"][band] = offset["room"] - (t_p - t_n) / 2
-        marked, errors_cold, errors_hot = model_run(work, band, (t_p + t_n) / 2, terms,
-                                                    seed * 2 + (band == "low"))
-        worst = max(errors_cold, errors_hot)
-        print(f"marked_{band} = {marked / CELLS[band]:.6g}")
-        print(f"errors_{band}_cold = {errors_cold:.0f}")
-        print(f"errors_{band}_hot = {errors_hot:.0f}")
-        print(f"error_{band} = {worst / marked:.6g}")
-        # one-sided 95% bound of a Poisson count, 3 where no error was seen
-        print(f"error_{band}_upper95 = {poisson_upper95(worst) / marked:.6g}")
+        # trips of the same sample, the thresholds bracketed about the model's t from the no-threshold trip
+        trip_none = trip_mv(work, "none", NO_THRESHOLD, room_offset - TRIP_HALF_WIDTH)
+        jobs = {}
+        for name, setting in SETTINGS.items():
+            shift = thresholds[name] if name.endswith("_p") else -thresholds[name]
+            jobs[name] = pool.submit(trip_mv, work, name, setting, trip_none * 1e-3 + shift - TRIP_HALF_WIDTH)
+        diffs = {}
+        for name in SETTINGS:
+            trip = jobs[name].result()
+            relative = trip - trip_none if name.endswith("_p") else trip_none - trip
+            diffs[name] = abs(thresholds[name] * 1e3 - relative)
+            print(f"trip_{name}_rel_mv = {relative:.6g}")
+        print(f"threshold_low_diff_mv = {max(diffs['low_p'], diffs['low_n']):.6g}")
+        print(f"threshold_high_diff_mv = {max(diffs['high_p'], diffs['high_n']):.6g}")
+
+        shift = shift_job.result()
+        for tag in READ_TEMPS:
+            print(f"shift_{tag}_mv = {shift[tag]:.6g}")
+
+        # The p and n thresholds differ a little, so the enrolment offset carries half their difference:
+        # [x + o + n > t_p] and [x + o + n > -t_n] are [x + o' + n > t] and [x + o' + n > -t]
+        # with t = (t_p + t_n)/2 and o' = o - (t_p - t_n)/2.
+        noise_mv = max(noise.values())
+        print(f"noise_mv = {noise_mv:.6g}")
+        terms = {
+            "noise_mv": noise_mv,
+            "offset_cold_mv": offset["cold"],
+            "offset_hot_mv": offset["hot"],
+            "shift_cold_mv": shift["cold"],
+            "shift_hot_mv": shift["hot"],
+            "enrol_offset_mv": {},
+        }
+        runs = {}
+        for band in ("high", "low"):
+            t_p, t_n = thresholds[f"{band}_p"] * 1e3, thresholds[f"{band}_n"] * 1e3
+            terms["enrol_offset_mv"][band] = offset["room"] - (t_p - t_n) / 2
+            runs[band] = pool.submit(model_run, work, vvp, band, (t_p + t_n) / 2, terms, seed * 2 + (band == "low"))
+        for band in ("high", "low"):
+            marked, errors_cold, errors_hot = runs[band].result()
+            worst = max(errors_cold, errors_hot)
+            print(f"marked_{band} = {marked / CELLS[band]:.6g}")
+            print(f"errors_{band}_cold = {errors_cold:.0f}")
+            print(f"errors_{band}_hot = {errors_hot:.0f}")
+            print(f"error_{band} = {worst / marked:.6g}")
+            # one-sided 95% bound of a Poisson count, 3 where no error was seen
+            print(f"error_{band}_upper95 = {poisson_upper95(worst) / marked:.6g}")
 
 
 def poisson_upper95(count):

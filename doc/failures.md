@@ -103,7 +103,10 @@ The crossings run on commit 38a41ec (schematics) put 0.78 mV between the trips a
 
 ## Model threshold against the extracted trip
 The model bench takes the threshold from DC terms of the same sample at 27 C: the replica current I_rep, the current that each setting steers into SA or SB held at their balance levels (k I_rep), and the read cell's transconductance gm into those held nodes. Against the trips of the same run, relative to its no-threshold trip, the low range agreed within 0.39 mV (tt) and 0.82 mV (ss_cold), and the high range missed the 1 mV row (`signoff sim` of the model bench, two samples, tt and ss_cold, before the first CI run of the model). Three attempts:
-1. t = k I_rep / gm with gm the small-signal slope at the sample's offset: 1.00 to 1.04 mV at tt, 1.80 to 1.95 mV at ss_cold, the trip always above the model.
+1. t = k I_rep / gm with gm the small-signal slope at the sample's offset: 1.00 to 1.04 mV at tt, 1.80 to 1.95 mV at ss_cold, the trip always above the model. The CI run on commit c3a79de, with the secant of attempt 2, gave 1.01 and 1.05 mV at tt, 1.80 and 1.99 mV at ss_cold and 0.63 mV at ff_hot.
 2. gm taken as the secant from the offset to the offset plus t, which the model bench keeps, so the cell's curvature counts: the threshold moved by at most 0.03 mV and the misses stayed where they were.
 3. The best a DC threshold can reach is the balance point of a held evaluate, which the balance bench and the static_threshold rows measure on the mismatch-free amplifier. That balance itself lies 0.95 mV (tt) and 1.77 mV (ss at 27 C) below the trip (CI run on commit 7e94ac6), so no further DC term closes the gap.
 The cause is the share of the threshold that the transient adds at SAE, the one the static_threshold rows stand for. model_threshold_high stays in the pending list with its best figure until that share is removed from the circuit.
+
+## Noise at ss, 1.08 V, 85 C on the extraction
+The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners do not. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read.

@@ -1,0 +1,92 @@
+# rhombus-mark datasheet
+
+rhombus-mark is a physical unclonable function (PUF) macro for IHP SG13G2, for the identification block of smart-card and RFID chips. Each column holds 16 cells, and each cell is a deliberately mismatched pair of sg13_lv NMOS devices with a footer and two select devices. One latch sense amplifier reads the column. During enrolment every cell is read twice, once with a small PMOS current injected on the A side of the amplifier (the read returns dV > +t) and once on the B side (dV > -t). A cell whose two reads agree has a mismatch larger than t and is marked stable, and only marked cells are used afterwards. Its value is the first read. The marked cells read back with an error rate far below 1e-3 from -20 to 85 C with no error-correcting code. The injected current is a fixed fraction of a replica cell's read current, so t tracks the cell's gm over process and supply. RANGE selects t = 10 mV or 20 mV.
+
+The enrolment controller rm_ctrl steps a 16 by 16 array of such columns, writes a mask bit and a value bit for every cell to an external non-volatile memory (NVM), and raises DEFECT when the array does not look like a working PUF.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.2 V nominal, 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| reference current IREF | 5 uA sourced into the pin |
+| clock of rm_ctrl | 200 MHz, one read phase a cycle |
+| cell offset | sigma 30 mV (minimum-area pair, 0.15 by 0.22 um) |
+
+## Column macro ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IREF | input | bias reference, 5 uA |
+| WL_EN[15:0] | input | row enable, active high, one row at a time |
+| CSEL_N | input | column select, active low |
+| PRE_N | input | precharge and equalize, active low |
+| SAE | input | latch enable |
+| P_TH, N_TH | input | 0 0 no threshold, 0 1 p threshold (A side), 1 0 n threshold (B side), 1 1 no threshold |
+| RANGE | input | 0 selects 10 mV, 1 selects 20 mV |
+| DOUT | output | 1 when the cell's MA conducts more than MB, valid from the latch phase until PRE_N falls |
+
+## Controller ports
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | input | 200 MHz clock, asynchronous reset, active low |
+| start | input | starts the settling wait and the enrolment |
+| range_sel | input | threshold range, taken at start |
+| dout[15:0] | input | DOUT of each column |
+| pass_min[8:0], pass_max[8:0] | input | bounds on the number of marked cells |
+| wl_en[15:0], csel_n[15:0], pre_n, sae, p_th, n_th, range | output | the column macros' inputs, shared but for csel_n |
+| nvm_we, nvm_addr[7:0], nvm_mask, nvm_value | output | one strobe a cell during the n pass: its address {column, row}, the mask bit (the two reads agree) and the value (the p read) |
+| key_valid, key_addr[7:0], key_bit | output | the read-back with no threshold, one strobe a cell |
+| decision_valid, decision_addr[7:0], decision_threshold[1:0], decision_bit | output | every decision, for test |
+| done | output | enrolment and read-back are complete |
+| defect | output | valid with done |
+
+DEFECT is raised when fewer cells are marked than pass_min, when more are marked than pass_max, or when every marked value is the same. A count equal to either bound is no defect. For 256 cells the expected count is 129 ± 8 on the high range and 189 ± 7 on the low range. The upper bound catches a dead injection, which marks almost every cell, and the third rule a stuck DOUT.
+
+## Timing
+
+A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller samples DOUT on the clock edge that ends the latch phase. At ss, 1.08 V, -20 C, DOUT is valid 3.72 ns after SAE, and the controller's flow constrains that loop with this figure (see Layout and flow).
+
+P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with the macro in precharge and a row on, before PRE_N rises for a read. A source that has just been switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate to VPC, and a column that has just been selected starts with its amplifier nodes far from their level. rm_ctrl therefore reads a column in three passes (p threshold, n threshold, no threshold) and waits 40 cycles in precharge, with the new column, row 0 and the new select, before each pass. After start it first waits 64 cycles for VG to charge its bypass capacitor. An enrolment of 256 cells takes RESULT_ENROL_TIME.
+
+## Results
+
+RESULTS_TABLE
+
+The source column says where a figure comes from. "extracted" is the column with rm_sa simulated from its C-only extraction and the other blocks from their SPICE netlists with estimated wire loads. "model" is the real-number model in model/rm_model.sv, whose terms come from decks that the model bench runs on the extracted column at the same corner and sample. "RTL" and "flow" are the controller in Icarus and through the kit's stock OpenROAD flow.
+
+## The model
+
+The model draws each cell's offset x from N(0, 30 mV), a temperature shift d(T) from N(0, sigma_T(T)), and read noise n from N(0, sigma_n) on every read. With the column's sense offset o(T) and the threshold t, a p read is [x + o + n > t], an n read [x + o + n > -t], and a later read at T is [x + d(T) + o(T) + n > 0]. A marked cell is in error at a read that differs from its value. Enrolment is at 27 C and reads are at -20 and 85 C.
+
+The model bench takes every term from decks of the same corner and sample:
+
+| term | deck |
+|---|---|
+| t = k I_rep / gm | at 27 C, with SA and SB held at their balance levels: I_rep from the read replica, k I_rep as the current each setting steers into the held node, gm as the read cell's secant transconductance into those nodes over the threshold |
+| o(T) | balance point of a held evaluate with no threshold, at -20, 27 and 85 C |
+| sigma_n | .noise at the evaluate point, referred through the gain at SAE, the largest of the three temperatures |
+| sigma_T(T) | 300 fixed-seed cells with their bitlines held at the column's static level and their gates at VG from the bias, each cell's imbalance at -20 and 85 C against 27 C |
+
+The model's t is compared with trip searches of the same run relative to their no-threshold trip. The high range misses that 1 mV row: the trip lies 5 to 9% above every DC threshold, as the static_threshold rows show for the mismatch-free amplifier.
+
+![model curves](model_threshold.png)
+
+The marked fraction follows 2Q(t/sigma) at every threshold. With the noise and temperature shifts of the tt sample no marked cell reads back wrong in 5e5 cells at any threshold from 6 mV up, so those points are plotted as 95% upper bounds. With 5 mV of read noise, as in the paper's Table 2, the model follows the numerical integration of the error rate.
+
+## Curves
+
+![threshold against temperature](threshold_temperature.png)
+
+![offset histogram](offset_histogram.png)
+
+![rm_sa layout](rm_sa_layout.png)
+
+The threshold curves and the offset histogram come from RESULT_RUN. The model curves come from `make datasheet-plots`, which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
+
+## Layout and flow
+
+rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). FLOW_SENTENCE
