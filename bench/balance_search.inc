@@ -1,7 +1,8 @@
 * static balance point, included inside a .control block
 * Needs vector balance_start (V, near the balance), the source vdv carrying dV (the bench applies
 * +dV/2 and -dV/2 from it, as the trip search drives it), the evaluate hold veval_sel and nodes
-* xread.sa and xread.sb. Leaves the point in vector balance.
+* xread.sa and xread.sb. Leaves the point in vector balance, and the held stage's gain
+* d(SA-SB)/d(dV) there in vector balance_gain.
 *
 * One DC sweep of dV over balance_start +-25 mV in 0.5 mV steps, in a held evaluate: after its first
 * point each step starts from the last solution, so the sweep costs about two operating points where
@@ -37,12 +38,15 @@ while balance_k < balance_n - 1
   if balance_cross = 1
     let balance_xa = balance_lo + balance_k * balance_step
     let balance_x = balance_xa - balance_ya * balance_step / (balance_yb - balance_ya)
+    let balance_slope = abs(balance_yb - balance_ya) / balance_step
     if balance_best < 0
       let balance_best = 1
       let balance_at = balance_x
+      let balance_slope_at = balance_slope
     else
       if abs(balance_x - balance_start) < abs(balance_at - balance_start)
         let balance_at = balance_x
+        let balance_slope_at = balance_slope
       end
     end
   end
@@ -51,11 +55,14 @@ end
 if balance_best < 0
   echo Error: balance search found no sign change of SA-SB within $&balance_span V of dV = $&balance_start
   let balance_at = balance_start
+  let balance_slope_at = 0
 end
 set balance_value = $&balance_at
+set balance_gain_value = $&balance_slope_at
 
 * the sweep's plot is dropped, so the const plot keeps only the result
 setplot const
 destroy all
 let balance = $balance_value
+let balance_gain = $balance_gain_value
 alter veval_sel dc = 0

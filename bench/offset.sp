@@ -19,6 +19,7 @@ set num_threads=1
 * The bracket is a little longer above, so that no step of a symmetric read lands on its balance.
 let balance_start = 0
 .include balance_search.inc
+set gain_value = $&balance_gain
 let trip_lo = balance - 6.4m
 let trip_hi = balance + 6.45m
 let trip_steps = 8
@@ -28,21 +29,9 @@ let trip_tstop = 17.5n
 let offset_mv = trip * 1000
 print offset_mv
 
-* preamplifier gain at the decision, half a millivolt either side of the trip
-let gain_dv = trip + 0.5m
-alter vdv dc = $&gain_dv
-tran 100p 15n
-meas tran gain_sa find v(xread.sa) at=14.9n
-meas tran gain_sb find v(xread.sb) at=14.9n
-let gain_out = gain_sa - gain_sb
-set gain_plus = $&gain_out
-let gain_dv = trip - 0.5m
-alter vdv dc = $&gain_dv
-tran 100p 15n
-meas tran gain_sa find v(xread.sa) at=14.9n
-meas tran gain_sb find v(xread.sb) at=14.9n
-let gain_out = gain_sa - gain_sb
-let gain = abs($gain_plus - gain_out) / 1m
+* gain of the held first stage at its balance, from the same sweep; the noise bench gives the gain
+* at the decision
+let gain = $gain_value
 print gain
 .endc
 .end

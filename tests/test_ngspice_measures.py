@@ -75,6 +75,15 @@ def test_balance_search_finds_known_point(tmp_path, balance):
     log = run_case(tmp_path, "balance_known.sp", [(".param balance_true=4.21m", f".param balance_true={balance}")])
     assert "Error" not in log
     assert value(log, "balance") == pytest.approx(balance, abs=1e-6)
+    # slope of the step that holds the sign change; the curvature adds at most 20 * 0.5 mV to it
+    assert value(log, "balance_gain") == pytest.approx(6, abs=0.011)
+
+
+@pytest.mark.parametrize("gain", [3, 12])
+def test_balance_search_gives_held_gain(tmp_path, gain):
+    log = run_case(tmp_path, "balance_known.sp", [(".param balance_true=4.21m gain=6",
+                                                    f".param balance_true=4.21m gain={gain}")])
+    assert value(log, "balance_gain") == pytest.approx(gain, abs=0.011)
 
 
 @pytest.mark.parametrize("balance", [26e-3, -30e-3])

@@ -16,6 +16,6 @@ Bsb sb 0 V = 0.6
 set num_threads=1
 let balance_start = 0
 .include ../../bench/balance_search.inc
-print balance
+print balance balance_gain
 .endc
 .end
