@@ -76,9 +76,10 @@ First review
        nodes rise to about 1.1 V, so the first read starts evaluate 0.3 V above the static
        level and its trip moves by about 9%.
      - moderate
-     - ``rm_ctrl`` enables row 0 for the last 8 cycles of the wait.
-     - Logic bench checks that only row 0 is on, and only then. The common mode of the
-       first read is not measured by a bench yet.
+     - ``rm_ctrl`` enables row 0, the column and the p threshold for the last 40 cycles
+       of the wait, as it does before every pass.
+     - ``first_read_common_mode`` row: 7.77 to 17.10 mV against 50 mV, CI on commit
+       052d491. The logic bench checks that only row 0 is on in the waits.
    * - DR-7
      - ``cycle_ns`` reads 0.2 ns when the timed answer equals DOUT's precharge level, so a
        stalled latch looks like a correct 0.
@@ -91,8 +92,11 @@ First review
      - Comparing the model's t with absolute trips puts the sample's offset into a 1 mV
        comparison.
      - serious
-     - The model compares with trips relative to the no-threshold trip of the same run.
-     - *open*: the model is not built.
+     - The model compares with trips relative to the no-threshold trip of the same run,
+       and takes I_rep, k and gm from DC decks of the same sample at 27 C.
+     - ``model_threshold_low``: 0.21 to 0.82 mV. ``model_threshold_high``: 0.63 to
+       1.99 mV, *open*, because the trip lies 5 to 9% above every DC threshold (EX-6,
+       MC-1). CI on commit 052d491.
    * - DR-9
      - Threshold rows on relative trips cannot see a systematic offset.
      - moderate
@@ -103,20 +107,28 @@ First review
        a gain A of 4 or more.
      - moderate
      - The offset bench reads a cell with mm = 0 on all five devices, and prints the
-       preamplifier gain at the end of evaluate.
-     - Offset rows; ``offset.gain``.
+       held first stage's gain from its balance sweep. The noise bench and the model
+       bench print the gain at the decision.
+     - Offset rows; ``offset.gain``; ``noise.decision_gain``.
    * - DR-11
      - The model enrols at the corner's temperature and reads optimistic error rates.
      - moderate
-     - The model runs its decks at 27 C for enrolment and at -20 and 85 C for reads.
-     - *open*: the model is not built.
+     - The model bench runs its threshold and trip decks at 27 C for enrolment, and its
+       offset, noise and temperature-shift decks at -20 and 85 C for the reads, at the
+       corner's process and supply.
+     - Model rows: error rate 0 (no error in about 2e6 marked cells read at each
+       temperature, 95% bound at most 1.6e-6), marked fraction 0.457 to 0.563 on the
+       high range. CI on commit 052d491.
    * - DR-12
      - ``model_check`` at 1e6 cells scatters by 9% on the high range, and the paper's
        equation 4 as printed integrates to -0.50.
      - moderate
      - Point estimates, 4e6 cells on the high range, the corrected integrand tested
        against the paper's Table 2.
-     - *open*: the model is not built.
+     - ``model_marked_fraction`` 1.11% and ``model_error_rate`` 1.44% (986 errors on
+       the high range, 12753 on the low), CI on commit 052d491;
+       ``tests/test_model.py`` reproduces Table 2 and catches a wrong sign, a doubled
+       sigma and a dropped alpha.
    * - DR-13
      - The run budget left out about 500 transients of the searches.
      - moderate
@@ -143,8 +155,9 @@ Second review
        devices. A bias-only run of 20 seeds at tt, made while sizing with the 45-finger
        reference and not kept as a bench, gave a high-range threshold sigma of 4%,
        against 15% with single devices.
-     - *open*: a threshold run with fixed-seed mismatch in the bias and injection
-       sources is not in CI yet.
+     - ``threshold_mismatch_*`` rows, 3 fixed-seed samples a corner with mismatch in
+       every device but the read cell: 9.05 to 11.97 mV (low) and 18.64 to 23.42 mV
+       (high), CI on commit 052d491.
    * - 2
      - Resetting between bisection steps redraws the mismatch, so the offset search
        reports a low sigma.
@@ -163,14 +176,21 @@ Second review
    * - 4
      - No bench measures the cell temperature shift that sets the error rate.
      - serious
-     - A DC deck of a few hundred fixed-seed cells at -20, 27 and 85 C will give sigma_T.
-     - *open*: part of the model, not built.
+     - ``bench/temperature_shift.py``: 300 fixed-seed cells of each sample, bitlines
+       held at the column's static level and gates at the bias's VG, each cell's
+       imbalance at -20 and 85 C against 27 C.
+     - Model bench: sigma_T 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C (CI
+       on commit 052d491); ``tests/test_model_bench.py`` feeds the deck cells with a
+       known shift.
    * - 5
      - The SAE to DOUT loop has no budget for the controller's own delays, so the routed
        controller may sample DOUT early.
      - serious
-     - The flow will constrain SAE and DOUT with the read bench's SAE-to-DOUT delay.
-     - *open*: the flow is not built.
+     - ``flow/constraint.sdc`` gives the clock to SAE path 0.7 ns and DOUT an input
+       delay of 0.7 ns plus the read bench's worst SAE to DOUT delay, 3.72 ns at
+       ss_cold, so DOUT is captured only once valid.
+     - ``flow_setup`` 0.234 ns (at the slow corner, on the DOUT input), ``flow_hold``
+       0.109 ns, ``flow_violations`` 0; CI on commit 052d491.
    * - 6
      - The noise estimate integrates only to 1/(2 T_eval) for a settled static stage and
        reads 1.5 times low.
@@ -268,8 +288,12 @@ extracted where the README says so.
    * - FR-6
      - The defect flag is blind to a dead injection or a stuck DOUT.
      - serious
-     - *open*: the controller's defect flag is built with the 16 by 16 controller.
-     - ``signoff/pending`` (defect).
+     - rm_ctrl raises DEFECT when fewer cells are marked than pass_min, more than
+       pass_max, or every marked value is the same.
+     - ``logic_bench``: 0 failures over seven enrolments of 256 model cells, with
+       pass_min and pass_max set to the count and one either side, and planted
+       all-ones, all-zeros and one-different columns; the fault ``defect_off_by_one``
+       gives 10. CI on commit 052d491.
    * - FR-7
      - No check told a common-centroid layout from a broken one.
      - serious
@@ -382,3 +406,47 @@ failure notes give the figures of each attempt.
      - ``threshold_mismatch_*`` rows: 9.05 to 11.97 and 18.64 to 23.42 mV;
        ``threshold_*`` rows: 8.65 to 10.99 and 17.45 to 22.41 mV (CI on commit
        38a41ec).
+
+Found in the model and the controller
+-------------------------------------
+
+These cases came up when the model bench, the 16 by 16 controller and the flow were
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - MC-1
+     - The model's threshold from DC terms lies 1.0 mV (tt) to 2.0 mV (ss_cold) below
+       the extracted high-range trip, against 1 mV.
+     - serious
+     - *open*. The static balance of a held evaluate, the best a DC threshold can reach,
+       misses the trip by as much (EX-6). Three attempts are recorded (failure notes).
+     - ``model_threshold_high``; ``signoff/pending``.
+   * - MC-2
+     - The model's noise deck at ss, 1.08 V, 85 C, a point no noise row visits, reads
+       1.01 to 1.02 mV at the decision on the extraction, against 1 mV.
+     - moderate
+     - *open*, no attempt yet. The model takes the largest noise of its three
+       temperatures for every read.
+     - ``model.noise_mv`` in the model bench; ``signoff/pending`` (crossings_noise).
+   * - MC-3
+     - A controller whose power-up warm-up is one cycle short passes the logic bench,
+       because the bench counts the row-0 precharge cycles with the read's own.
+     - moderate
+     - *open*. The 40-cycle waits between passes are checked exactly.
+     - Found with an RTL mutant outside CI; not in the bench yet.
+   * - MC-4
+     - The planted circuit fault that must move a model figure: a replica with strings
+       of two cell devices instead of three.
+     - serious
+     - I_rep and every threshold rise, and the model reads them from its DC terms.
+     - The fault ``short_replica_strings`` is caught by ``marked_high`` (0.317 to 0.395
+       against 0.40), CI on commit c3a79de.
+

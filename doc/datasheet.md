@@ -1,6 +1,6 @@
 # rhombus-mark datasheet
 
-rhombus-mark is a physical unclonable function (PUF) macro for IHP SG13G2, for the identification block of smart-card and RFID chips. Each column holds 16 cells, and each cell is a deliberately mismatched pair of sg13_lv NMOS devices with a footer and two select devices. One latch sense amplifier reads the column. During enrolment every cell is read twice, once with a small PMOS current injected on the A side of the amplifier (the read returns dV > +t) and once on the B side (dV > -t). A cell whose two reads agree has a mismatch larger than t and is marked stable, and only marked cells are used afterwards. Its value is the first read. The marked cells read back with an error rate far below 1e-3 from -20 to 85 C with no error-correcting code. The injected current is a fixed fraction of a replica cell's read current, so t tracks the cell's gm over process and supply. RANGE selects t = 10 mV or 20 mV.
+rhombus-mark is a physical unclonable function (PUF) macro for IHP SG13G2, for the identification block of smart-card and RFID chips. Each column holds 16 cells, and each cell is a deliberately mismatched pair of sg13_lv NMOS devices with a footer and two select devices. One latch sense amplifier reads the column. During enrolment every cell is read twice, once with a small PMOS current injected on the A side of the amplifier (the read returns dV > +t) and once on the B side (dV > -t). A cell whose two reads agree has a mismatch larger than t and is marked stable, and only marked cells are used afterwards. Its value is the first read. In the model, whose terms come from the extracted column, no marked cell of 4e6 enrolled at 27 C read back wrong at -20 or 85 C, so no error-correcting code is needed. The injected current is a fixed fraction of a replica cell's read current, so t tracks the cell's gm over process and supply. RANGE selects t = 10 mV or 20 mV.
 
 The enrolment controller rm_ctrl steps a 16 by 16 array of such columns, writes a mask bit and a value bit for every cell to an external non-volatile memory (NVM), and raises DEFECT when the array does not look like a working PUF.
 
@@ -50,11 +50,48 @@ DEFECT is raised when fewer cells are marked than pass_min, when more are marked
 
 A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller samples DOUT on the clock edge that ends the latch phase. At ss, 1.08 V, -20 C, DOUT is valid 3.72 ns after SAE, and the controller's flow constrains that loop with this figure (see Layout and flow).
 
-P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with the macro in precharge and a row on, before PRE_N rises for a read. A source that has just been switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate to VPC, and a column that has just been selected starts with its amplifier nodes far from their level. rm_ctrl therefore reads a column in three passes (p threshold, n threshold, no threshold) and waits 40 cycles in precharge, with the new column, row 0 and the new select, before each pass. After start it first waits 64 cycles for VG to charge its bypass capacitor. An enrolment of 256 cells takes RESULT_ENROL_TIME.
+P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with the macro in precharge and a row on, before PRE_N rises for a read. A source that has just been switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate to VPC, and a column that has just been selected starts with its amplifier nodes far from their level. rm_ctrl therefore reads a column in three passes (p threshold, n threshold, no threshold) and waits 40 cycles in precharge, with the new column, row 0 and the new select, before each pass. After start it first waits 64 cycles for VG to charge its bypass capacitor. An enrolment and read-back of 256 cells takes about 5,000 clock cycles (25 us at 200 MHz): 16 columns of three passes of 16 reads at 4 cycles a read, and a 40-cycle wait before each pass.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 052d491, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given.
+
+| figure | limit | value | where | source |
+|---|---|---|---|---|
+| marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
+| marked cells of 16, high range | 1 to 15 | 5 to 9 | every corner | extracted |
+| minority of ones and zeros in read-back | at least 1 | 6 to 7 | every corner | extracted |
+| marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error; 95% bound at most 1.6e-6) | 2 samples a corner | model |
+| marked fraction, high range | at least 0.40 | 0.457 to 0.563 | lowest at ss_cold | model |
+| marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error; 95% bound at most 4.2e-6) | 2 samples a corner | model |
+| model threshold against the extracted trip, low range, worse side | 1 mV | 0.21 to 0.82 mV | worst at ss_cold | model and extracted |
+| the same, high range | 1 mV | 0.63 to 1.99 mV | **missed** at tt (1.01 to 1.05 mV) and ss_cold (1.80 to 1.99 mV) | model and extracted |
+| model's marked fraction against 2Q(t/sigma), 10 and 20 mV | 2% | 1.11% | 1e6 and 4e6 cells | model |
+| model's error rate with 5 mV noise against integration | 20% | 1.44% | both ranges | model |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.20 to 1.33 mV | worst at ss_cold; stretch met at every corner | extracted |
+| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.65 to 10.99 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 17.45 to 22.41 mV | every corner at -20, 27, 85 C | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.70 to 0.91 mV | worst at ff_hot | extracted |
+| read cycle, worse of both answers | 20 ns | 17.54 to 19.22 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 28.8 uA | tt | extracted |
+| controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
+| unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| setup slack, slow and fast corners, 5% derate | at least 0 | 0.234 ns | slow, DOUT input | flow |
+| hold slack | at least 0 | 0.109 ns | fast | flow |
+| routing and antenna violations | 0 | 0 | | flow |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 9.05 to 11.97 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 18.64 to 23.42 mV | 3 samples a corner | extracted |
+| static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
+| the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 3.1 to 39.2 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 7.8 to 17.1 mV | worst at ss_cold | extracted |
+| transient trip against the static balance, low range | 0.5 mV | 0.20 to 0.74 mV | **missed** at ss_cold (0.57 to 0.74 mV) | extracted |
+| transient trip against the static balance, high range | 1 mV | 0.53 to 1.93 mV | **missed** at ss_cold (1.58 to 1.93 mV); 0.95 mV at tt | extracted |
+| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 103.0 to 110.5% | every corner at -20, 27, 85 C | extracted |
+| trip after a latched 1 against a latched 0 | 0.25 mV | 0 to 0.16 mV | worst at ss_cold | extracted |
+| read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
+| SAE to DOUT, read bench, taken by the flow's constraint | | 2.04 ns (ff_hot), 2.49 ns (tt), 3.72 ns (ss_cold) | each corner | extracted |
+| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 
 The source column says where a figure comes from. "extracted" is the column with rm_sa simulated from its C-only extraction and the other blocks from their SPICE netlists with estimated wire loads. "model" is the real-number model in model/rm_model.sv, whose terms come from decks that the model bench runs on the extracted column at the same corner and sample. "RTL" and "flow" are the controller in Icarus and through the kit's stock OpenROAD flow.
 
@@ -71,6 +108,8 @@ The model bench takes every term from decks of the same corner and sample:
 | sigma_n | .noise at the evaluate point, referred through the gain at SAE, the largest of the three temperatures |
 | sigma_T(T) | 300 fixed-seed cells with their bitlines held at the column's static level and their gates at VG from the bias, each cell's imbalance at -20 and 85 C against 27 C |
 
+In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.91 to 1.02 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.02 mV at ss, 1.08 V, 85 C, lies above the 1 mV of the noise row at a point that row's corners do not visit, and it is listed as open.
+
 The model's t is compared with trip searches of the same run relative to their no-threshold trip. The high range misses that 1 mV row: the trip lies 5 to 9% above every DC threshold, as the static_threshold rows show for the mismatch-free amplifier.
 
 ![model curves](model_threshold.png)
@@ -85,8 +124,8 @@ The marked fraction follows 2Q(t/sigma) at every threshold. With the noise and t
 
 ![rm_sa layout](rm_sa_layout.png)
 
-The threshold curves and the offset histogram come from RESULT_RUN. The model curves come from `make datasheet-plots`, which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
+The threshold curves and the offset histogram come from that run. The model curves come from `make datasheet-plots`, which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
 
 ## Layout and flow
 
-rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). FLOW_SENTENCE
+rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). rm_ctrl goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`, sg13g2_stdcell) at 200 MHz into a die of 237 by 237 um with 770 cells, and is timed at the slow and fast corners with a 5% derate. The SAE to DOUT loop is constrained with the 3.72 ns of the read bench at ss_cold: the clock to SAE path gets 0.7 ns and DOUT arrives 4.42 ns after the clock, so it is captured only once valid. The flow's own `make lvs` fails as installed and is not run.
