@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan. Every finding was accepted. The table keeps the failing
 case, its severity, what was done about it and the test or run that now covers it.
-Findings marked *open* are not built yet and stand in ``signoff/pending``.
+Findings marked *open* are not met or not built yet and stand in ``signoff/pending``.
 
 First review
 ------------
@@ -448,5 +448,5 @@ built.
      - serious
      - I_rep and every threshold rise, and the model reads them from its DC terms.
      - The fault ``short_replica_strings`` is caught by ``marked_high`` (0.317 to 0.395
-       against 0.40), CI on commit c3a79de.
+       against 0.40), CI on commit 052d491.
 
