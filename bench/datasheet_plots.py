@@ -4,7 +4,6 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -19,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 import integration  # noqa: E402
+import model_run  # noqa: E402
 import model as model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -85,19 +85,15 @@ def plot_offsets(run, out):
     figure.savefig(out / "offset_histogram.png", dpi=90)
 
 
-def model_sweep(work, terms, noise_mv):
+def model_sweep(image, work, label, terms, noise_mv):
     """Marked fraction and per-read error counts of the model over the threshold"""
-    vvp = work / "rm_model_run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "rm_model_run", "-o", str(vvp), str(ROOT / "model" / "rm_model.sv")],
-                   check=True)
     results = []
     for index, t_mv in enumerate(SWEEP_T_MV):
         arguments = {"cells": SWEEP_CELLS, "seed": 7001 + index, "sigma_cell_mv": 30.0, "noise_mv": noise_mv,
-                     "t_mv": t_mv, **terms}
-        command = ["vvp", "-n", str(vvp)] + [f"+{key}={value}" for key, value in arguments.items()]
-        found = model_bench.figures(subprocess.run(command, capture_output=True, text=True, check=True).stdout)
-        marked = found["marked"]
-        errors = max(found["errors_cold"], found["errors_hot"])
+                     "t_mv": float(t_mv), **terms}
+        counts = model_run.run_model(image, work, f"{label}_{index}", arguments)
+        marked = counts["marked"]
+        errors = max(counts["errors_cold"], counts["errors_hot"])
         results.append((t_mv, marked / SWEEP_CELLS, errors, marked))
     return results
 
@@ -110,8 +106,9 @@ def plot_model(run, out, work):
                 "shift_cold_mv": found["shift_cold_mv"], "shift_hot_mv": found["shift_hot_mv"]}
     paper = {"offset_mv": 0.0, "offset_cold_mv": 0.0, "offset_hot_mv": 0.0, "shift_cold_mv": 0.0,
              "shift_hot_mv": 0.0}
-    at_tt = model_sweep(work, measured, found["noise_mv"])
-    at_five = model_sweep(work, paper, 5.0)
+    image = model_run.compile_model(work)
+    at_tt = model_sweep(image, work, "tt_terms", measured, found["noise_mv"])
+    at_five = model_sweep(image, work, "noise_5mv", paper, 5.0)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
     fine = np.linspace(SWEEP_T_MV[0], SWEEP_T_MV[-1], 100)

@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import model_run  # noqa: E402
 import temperature_shift  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -280,18 +282,7 @@ def load_columns(path, columns):
     return data
 
 
-def compile_model(work):
-    vvp = work / "rm_model_run.vvp"
-    vvp.unlink(missing_ok=True)
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-s", "rm_model_run", "-o", str(vvp), str(ROOT / "model" / "rm_model.sv")],
-        capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog: " + result.stderr.strip())
-    return vvp
-
-
-def model_run(work, vvp, band, t_mv, terms, seed):
+def model_counts(image, work, band, t_mv, terms, seed):
     """One million-cell run of the model's equations for one range"""
     arguments = {
         "cells": CELLS[band],
@@ -305,24 +296,15 @@ def model_run(work, vvp, band, t_mv, terms, seed):
         "shift_cold_mv": terms["shift_cold_mv"],
         "shift_hot_mv": terms["shift_hot_mv"],
     }
-    command = ["vvp", "-n", str(vvp)] + [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
-                                          for key, value in arguments.items()]
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    (work / f"model_{band}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"vvp, {band} range: exit status {result.returncode}")
-    cells, marked, errors_cold, errors_hot = need(
-        figures(result.stdout), ["cells", "marked", "errors_cold", "errors_hot"], f"model run, {band} range")
-    if cells != CELLS[band] or marked <= 0:
-        raise BenchError(f"model run, {band} range: {cells:.0f} cells and {marked:.0f} marked")
-    return marked, errors_cold, errors_hot
+    counts = model_run.run_model(image, work, band, arguments)
+    return counts["marked"], counts["errors_cold"], counts["errors_hot"]
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
     setup_files(work)
-    vvp = compile_model(work)
+    image = model_run.compile_model(work)
 
     # Decks that need no result of each other run side by side, each ngspice on one thread, so that a
     # run of this bench alone (a planted fault's, for one) does not wait on one core at a time.
@@ -398,7 +380,8 @@ def main():
         for band in ("high", "low"):
             t_p, t_n = thresholds[f"{band}_p"] * 1e3, thresholds[f"{band}_n"] * 1e3
             terms["enrol_offset_mv"][band] = offset["room"] - (t_p - t_n) / 2
-            runs[band] = pool.submit(model_run, work, vvp, band, (t_p + t_n) / 2, terms, seed * 2 + (band == "low"))
+            runs[band] = pool.submit(model_counts, image, work, band, (t_p + t_n) / 2, terms,
+                                     seed * 2 + (band == "low"))
         for band in ("high", "low"):
             marked, errors_cold, errors_hot = runs[band].result()
             worst = max(errors_cold, errors_hot)
@@ -421,6 +404,6 @@ def poisson_upper95(count):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, temperature_shift.ShiftError, OSError, KeyError, ValueError) as error:
+    except (BenchError, temperature_shift.ShiftError, model_run.ModelRunError, OSError, KeyError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

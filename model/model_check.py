@@ -3,14 +3,13 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import integration
+import model_run
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "model" / "rm_model.sv"
 
 SIGMA_CELL_MV = 30.0
 NOISE_MV = 5.0
@@ -21,12 +20,6 @@ RANGES = [
     ("high", 20.0, 4_000_000, 2027),
 ]
 
-COUNTS = ("cells", "marked", "errors_cold", "errors_hot")
-
-
-class CheckError(RuntimeError):
-    pass
-
 
 def work_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -35,52 +28,14 @@ def work_folder():
     return path
 
 
-def compile_model(work):
-    # Remove the old image first, so that a failed compile never runs it.
-    image = work / "rm_model_run.vvp"
-    image.unlink(missing_ok=True)
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-s", "rm_model_run", "-o", str(image), str(SOURCE)],
-        capture_output=True, text=True)
-    if result.returncode != 0 or not image.exists():
-        raise CheckError(f"iverilog failed ({result.returncode}): {result.stderr.strip()}")
-    return image
-
-
-def parse_counts(text):
-    counts = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        if equals and name in COUNTS:
-            if name in counts:
-                raise CheckError(f"{name} printed twice")
-            try:
-                counts[name] = int(value.strip())
-            except ValueError:
-                raise CheckError(f"unreadable line {line!r}") from None
-    missing = [name for name in COUNTS if name not in counts]
-    if missing:
-        raise CheckError("model run printed no " + ", ".join(missing))
-    return counts
-
-
-def run_model(image, work, name, t_mv, cells, seed):
+def run_range(image, work, name, t_mv, cells, seed):
     arguments = {
         "cells": cells, "seed": seed,
         "sigma_cell_mv": SIGMA_CELL_MV, "noise_mv": NOISE_MV, "t_mv": t_mv,
         "offset_mv": 0.0, "offset_cold_mv": 0.0, "offset_hot_mv": 0.0,
         "shift_cold_mv": 0.0, "shift_hot_mv": 0.0,
     }
-    command = ["vvp", "-n", str(image)] + [f"+{key}={value}" for key, value in arguments.items()]
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    (work / f"model_check_{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CheckError(f"vvp failed on the {name} range ({result.returncode}): {result.stdout.strip()}")
-    counts = parse_counts(result.stdout)
-    if counts["cells"] != cells or not 0 < counts["marked"] <= cells:
-        raise CheckError(f"{name} range: {counts['cells']} cells and {counts['marked']} marked")
-    return counts
+    return model_run.run_model(image, work, f"check_{name}", arguments)
 
 
 def percent_off(value, reference):
@@ -89,12 +44,12 @@ def percent_off(value, reference):
 
 def main():
     work = work_folder()
-    image = compile_model(work)
+    image = model_run.compile_model(work)
 
     marked_worst = 0.0
     error_worst = 0.0
     for name, t_mv, cells, seed in RANGES:
-        counts = run_model(image, work, name, t_mv, cells, seed)
+        counts = run_range(image, work, name, t_mv, cells, seed)
 
         fraction = counts["marked"] / cells
         expected = math.erfc(t_mv / SIGMA_CELL_MV / math.sqrt(2.0))
@@ -130,6 +85,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CheckError, OSError) as error:
+    except (model_run.ModelRunError, OSError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         sys.exit(1)

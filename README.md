@@ -108,7 +108,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 | layout/ | the drawing script of rm_sa, the own rule script, the kit LVS wrapper and the layout plot |
 | bench/ | ngspice decks of the benches, their shared includes, the column's d_cosim wrapper and its record parser, the model bench and its temperature-shift deck, the demo, the datasheet plots, and the crossings configuration and script |
 | logic/ | rm_ctrl, its self-checking Icarus bench around the model, its reset test and the bench script |
-| model/ | the real-number model, its numerical integration and model_check |
+| model/ | the real-number model, its runner, its numerical integration and model_check |
 | flow/ | the stock OpenROAD flow's configuration, constraints and bench script for rm_ctrl |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet with its plots, design review, failure notes and the crossings record |
