@@ -116,7 +116,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 052d491, with an empty HOME, took 1508 s (25.1 minutes) on 8 cores, against a budget of 30 minutes (1800 s). The spec check of signoff/rhombus_mark.toml took 1212 s and its four planted faults 260 s; everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS and signoff run of rm_sa) about 40 s. The first run with the model (commit c3a79de) took 1902 s, over the budget, and the next (1dbd3d9) 1720 s; the failure notes say what changed. signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are.
+`.ci/run` on a clean clone of commit 052d491, with an empty HOME, took 1508 s (25.1 minutes) on 8 cores, against a budget of 30 minutes (1800 s). The spec check of signoff/rhombus_mark.toml took 1212 s and its four planted faults 260 s; everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS and signoff run of rm_sa) about 40 s. The first run with the model (commit c3a79de) took 1902 s, over the budget, and the next (1dbd3d9) 1720 s; the failure notes say what changed. The last run, on commit b5adb65 (which only joins the model's three runners into one), took 1689 s with the same figures (spec 1349 s, faults 297 s), so runs of the same work vary by about 12% here and the margin to the budget is about 110 s. signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are.
 
 The table gives the run on 052d491. Wall spans are taken from the run's own files and overlap. The seconds add each run's wall time; the model bench runs up to five ngspice processes at once, each on one thread, so its seconds count its wall time and not its cores.
 
