@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := $(BUILD)/column_cosim.vvp
 GDS := $(BUILD)/layout/rm_sa.gds
 
-.PHONY: all cosim layout rules lvs-kit plot datasheet-plots demo test unit logic flow signoff crossings clean
+.PHONY: all cosim layout rules lvs-kit plot datasheet-plots demo test unit logic flow signoff extraction crossings clean
 
 all: cosim layout
 
@@ -60,7 +60,12 @@ flow:
 signoff: cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit logic rules lvs-kit signoff
+# the drawn amplifier's couplings from its extraction, and every column run folder on that extraction
+extraction:
+	$(PYTHON) layout/extraction.py --couplings $(BUILD)/signoff/rm_sa/netlists/rm_sa.spice \
+		--runs $(BUILD)/signoff/rhombus_mark/spec
+
+test: unit logic rules lvs-kit signoff extraction
 
 # every block's shortest bench at the crossings of process, supply and temperature, outside CI
 crossings: cosim layout

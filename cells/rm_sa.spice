@@ -38,8 +38,8 @@ XNLA SA SB TAIL VSS sg13_lv_nmos w=4u l=1u ; area for offset, off in evaluate
 XNLB SB SA TAIL VSS sg13_lv_nmos w=4u l=1u ; area for offset, off in evaluate
 XNT TAIL LAT VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast pull to ground
 XPH HEAD LAT_N VDD VDD sg13_lv_pmos w=4u l=0.13u ; low drop for the PMOS pair
-XPLA SA SB HEAD VDD sg13_lv_pmos w=4u l=0.5u ; carries regeneration at ss_cold, area for offset
-XPLB SB SA HEAD VDD sg13_lv_pmos w=4u l=0.5u ; carries regeneration at ss_cold, area for offset
+XPLA SA SB HEAD VDD sg13_lv_pmos w=6u l=0.3u ; short and wide, so the latch decides within 4 ns at ss, 1.08 V, 85 C
+XPLB SB SA HEAD VDD sg13_lv_pmos w=6u l=0.3u ; short and wide, so the latch decides within 4 ns at ss, 1.08 V, 85 C
 
 * injection
 * The steering pair sits between mirror and cascode, so both cascodes of both sides stay on SA and SB

@@ -6,10 +6,10 @@ XPPRE1 PRE1 PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; light load on input
 XNPRE1 PRE1 PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; light load on input
 XPPRE2 PRE2 PRE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; minimum logic
 XNPRE2 PRE2 PRE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum logic
-XPSAE1 SAE1 SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; light load on input
-XNSAE1 SAE1 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; light load on input
-XPSAE2 SAE2 SAE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; minimum logic
-XNSAE2 SAE2 SAE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum logic
+XPSAE1 SAE1 SAE VDD VDD sg13_lv_pmos w=2u l=0.13u ; taper to LAT, about 3 fF on the pin
+XNSAE1 SAE1 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ; taper to LAT, about 3 fF on the pin
+XPSAE2 SAE2 SAE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; minimum, keeps LAT_N behind LAT
+XNSAE2 SAE2 SAE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum, keeps LAT_N behind LAT
 XPCSEL1 CSEL1 CSEL_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; light load on input
 XNCSEL1 CSEL1 CSEL_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; light load on input
 XPCSEL2 CSEL2 CSEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; minimum logic
@@ -30,10 +30,12 @@ XPEQ EQ PRE2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; equalize gates
 XNEQ EQ PRE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; equalize gates
 XPEQ_N EQ_N PRE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; equalize gates
 XNEQ_N EQ_N PRE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; equalize gates
-XPLAT LAT SAE1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; latch tail and switches
-XNLAT LAT SAE1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; latch tail and switches
-XPLAT_N LAT_N SAE2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; diode switch gates
-XNLAT_N LAT_N SAE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; diode switch gates
+* LAT_N falls about 0.2 ns after LAT. A faster LAT_N shortens the read, but on the first drawing of
+* rm_sa it moved the transient trip at ss_cold further from the static balance, so its driver is small.
+XPLAT LAT SAE1 VDD VDD sg13_lv_pmos w=6u l=0.13u ; latch tail and shunt switches, regeneration starts here
+XNLAT LAT SAE1 VSS VSS sg13_lv_nmos w=3u l=0.13u ; latch tail and shunt switches, regeneration starts here
+XPLAT_N LAT_N SAE2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; PMOS head, diode switches, shunt parking
+XNLAT_N LAT_N SAE2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; PMOS head, diode switches, shunt parking
 XPSEL SEL CSEL2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; column switch gates
 XNSEL SEL CSEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; column switch gates
 XPSEL_N SEL_N CSEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; column switch gates

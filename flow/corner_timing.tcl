@@ -20,6 +20,9 @@ check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 
+# clock to SAE, against the sae_budget of the SDC
+report_checks -to [get_ports sae] -path_delay min_max -format full_clock_expanded -digits 3
+
 set setup [sta::worst_slack_cmd max]
 set hold [sta::worst_slack_cmd min]
 foreach {name slack} [list setup $setup hold $hold] {

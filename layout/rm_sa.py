@@ -1,5 +1,4 @@
-# rm_sa layout: kit PCells in mirrored rows, routed on tracks in the channels between them
-import itertools
+# rm_sa layout: kit PCells in mirrored rows, wired on tracks and columns written out net by net
 import json
 import os
 import re
@@ -19,105 +18,97 @@ CELL = "rm_sa"
 NETLIST = os.path.join(ROOT, "cells", "rm_sa.spice")
 OUT = os.path.join(ROOT, "build", "layout")
 
-# placement: matched group and side, then row and interleave slots
-# A slot counts pitches from the row's axis. A piece at a positive slot is drawn mirrored, so the
-# piece at -slot must be its mirror image, with the A nets where the other has the B nets.
+# placement: matched group, then row and interleave slots
+# A slot counts pitches from the row's axis. A piece at a positive slot is drawn mirrored. Every
+# device with an A in its name is an A side, and its B twin takes the same rows at the negated slots,
+# so each piece's mirror image is the same piece of the other side.
 PLACE = {
-    "XNEG": (None, None, {"n_dump": [0]}),
-    "XNA1": (None, None, {"n_dump": [-3]}),
-    "XNB1": (None, None, {"n_dump": [3]}),
-    "XNA2": (None, None, {"n_dump": [-4]}),
-    "XNB2": (None, None, {"n_dump": [4]}),
+    # injection units
+    "XMA2": ("mirror_2", {"ma2": [-3, 1, 2]}),
+    "XMA1": ("mirror_1", {"ma1": [-3, 1, 2]}),
+    "XIA1": ("inject_1", {"sw_lo": [-0.5], "sw_hi": [0.5]}),
+    "XIA2": ("inject_2", {"sw_lo": [1.5], "sw_hi": [-1.5]}),
+    "XDA1": ("dump_1", {"sw_lo": [-2.5], "sw_hi": [2.5]}),
+    "XDA2": ("dump_2", {"sw_lo": [3.5], "sw_hi": [-3.5]}),
+    "XHA1": ("cascode_off_1", {"sw_lo": [-4.5], "sw_hi": [4.5]}),
+    "XHA2": ("cascode_off_2", {"sw_lo": [5.5], "sw_hi": [-5.5]}),
+    "XCA1": ("cascodes", {"cas_hi": [-0.5]}),
+    "XCA2": ("cascodes", {"cas_lo": [0.5]}),
+    "XGA1": ("gate_switch_1", {"n_gate": [-1], "n_dump": [1]}),
+    "XGA2": ("gate_switch_2", {"n_gate": [2], "n_dump": [-2]}),
+    "XNA1": (None, {"n_dump": [-3]}),
+    "XNA2": (None, {"n_dump": [4]}),  # on the right, the side of DA2's column, so DA2 and DB2 stay apart
 
-    "XGA1": ("gate_switch_1", "A", {"n_gate": [-1], "n_dump": [1]}),
-    "XGB1": ("gate_switch_1", "B", {"n_gate": [1], "n_dump": [-1]}),
-    "XGA2": ("gate_switch_2", "A", {"n_gate": [2], "n_dump": [-2]}),
-    "XGB2": ("gate_switch_2", "B", {"n_gate": [-2], "n_dump": [2]}),
+    # latch, equalizers and outputs
+    "XNLA": ("latch_n", {"nl_hi": [-1], "nl_lo": [1]}),
+    "XNEQ": (None, {"nl_lo": [0], "nl_hi": [0]}),
+    "XNGA": (None, {"nl_lo": [-2]}),
+    "XNT": (None, {"nl_lo": [-3, 3, -4, 4]}),
+    "XNOA": (None, {"nl_hi": [-2]}),
+    "XNYA": (None, {"nl_hi": [-3]}),
+    "XNZA": (None, {"nl_hi": [-4]}),
+    "XNEG": (None, {"n_eg": [0]}),
+    "XPEQ": (None, {"ca_lo": [0]}),
+    "XSSA": (None, {"ca_lo": [-1, -2]}),
+    "XPGA": (None, {"ca_lo": [-3]}),
+    "XPOA": (None, {"ca_lo": [-4]}),
+    "XPYA": (None, {"ca_lo": [-5]}),
+    "XPZA": (None, {"ca_lo": [-6]}),
+    "XPLA": ("latch_p", {"load_hi": [-0.5], "load_lo": [0.5]}),
+    "XPDA": ("loads", {"load_hi": [-1.5], "load_lo": [1.5]}),
+    "XPXA": ("cross", {"load_hi": [-2.5], "load_lo": [2.5]}),
+    "XDSA": ("shunt_park", {"load_hi": [-3.5], "load_lo": [3.5]}),
+    "XPH": (None, {"load_hi": [-4.5, 4.5]}),
 
-    "XNLA": ("latch_n", "A", {"nl_hi": [-1], "nl_lo": [1]}),
-    "XNLB": ("latch_n", "B", {"nl_hi": [1], "nl_lo": [-1]}),
-    "XNEQ": (None, None, {"nl_lo": [0], "nl_hi": [0]}),
-    "XNGA": (None, None, {"nl_lo": [-2]}),
-    "XNGB": (None, None, {"nl_lo": [2]}),
-    "XNT": (None, None, {"nl_lo": [-3, 3, -4, 4]}),
-    "XNOA": (None, None, {"nl_hi": [-2]}),
-    "XNOB": (None, None, {"nl_hi": [2]}),
-    "XNYA": (None, None, {"nl_hi": [-3]}),
-    "XNYB": (None, None, {"nl_hi": [3]}),
-    "XNZA": (None, None, {"nl_hi": [-4]}),
-    "XNZB": (None, None, {"nl_hi": [4]}),
-
-    "XPEQ": (None, None, {"ca_lo": [0]}),
-    "XSSA": (None, None, {"ca_lo": [-1, -2]}),
-    "XSSB": (None, None, {"ca_lo": [1, 2]}),
-    "XPGA": (None, None, {"ca_lo": [-3]}),
-    "XPGB": (None, None, {"ca_lo": [3]}),
-    "XPOA": (None, None, {"ca_lo": [-4]}),
-    "XPOB": (None, None, {"ca_lo": [4]}),
-    "XPYA": (None, None, {"ca_lo": [-5]}),
-    "XPYB": (None, None, {"ca_lo": [5]}),
-    "XPZA": (None, None, {"ca_lo": [-6]}),
-    "XPZB": (None, None, {"ca_lo": [6]}),
-
-    "XPLA": ("latch_p", "A", {"load_hi": [-0.5], "load_lo": [0.5]}),
-    "XPLB": ("latch_p", "B", {"load_hi": [0.5], "load_lo": [-0.5]}),
-    "XPDA": ("loads", "A", {"load_hi": [-1.5], "load_lo": [1.5]}),
-    "XPDB": ("loads", "B", {"load_hi": [1.5], "load_lo": [-1.5]}),
-    "XPXA": ("cross", "A", {"load_hi": [-2.5], "load_lo": [2.5]}),
-    "XPXB": ("cross", "B", {"load_hi": [2.5], "load_lo": [-2.5]}),
-    "XCA1": ("cascodes", "A", {"load_hi": [-3.5]}),
-    "XCB1": ("cascodes", "B", {"load_hi": [3.5]}),
-    "XCA2": ("cascodes", "A", {"load_lo": [3.5]}),
-    "XCB2": ("cascodes", "B", {"load_lo": [-3.5]}),
-    "XPH": (None, None, {"load_hi": [-5.5, 5.5]}),
-
-    "XDSA": ("shunt_park", "A", {"sw_lo": [-0.5], "sw_hi": [0.5]}),
-    "XDSB": ("shunt_park", "B", {"sw_lo": [0.5], "sw_hi": [-0.5]}),
-    "XIA1": ("inject_1", "A", {"sw_lo": [-1.5], "sw_hi": [1.5]}),
-    "XIB1": ("inject_1", "B", {"sw_lo": [1.5], "sw_hi": [-1.5]}),
-    "XIA2": ("inject_2", "A", {"sw_lo": [2.5], "sw_hi": [-2.5]}),
-    "XIB2": ("inject_2", "B", {"sw_lo": [-2.5], "sw_hi": [2.5]}),
-    "XDA1": ("dump_1", "A", {"sw_lo": [-3.5], "sw_hi": [3.5]}),
-    "XDB1": ("dump_1", "B", {"sw_lo": [3.5], "sw_hi": [-3.5]}),
-    "XDA2": ("dump_2", "A", {"sw_lo": [4.5], "sw_hi": [-4.5]}),
-    "XDB2": ("dump_2", "B", {"sw_lo": [-4.5], "sw_hi": [4.5]}),
-    "XHA1": ("cascode_off_1", "A", {"sw_lo": [-5.5], "sw_hi": [5.5]}),
-    "XHB1": ("cascode_off_1", "B", {"sw_lo": [5.5], "sw_hi": [-5.5]}),
-    "XHA2": ("cascode_off_2", "A", {"sw_lo": [6.5], "sw_hi": [-6.5]}),
-    "XHB2": ("cascode_off_2", "B", {"sw_lo": [-6.5], "sw_hi": [6.5]}),
-    "XMA2": ("mirror_2", "A", {"ma2": [-3, 1, 2]}),
-    "XMB2": ("mirror_2", "B", {"ma2": [3, -1, -2]}),
-    "XMA1": ("mirror_1", "A", {"ma1": [-3, 1, 2]}),
-    "XMB1": ("mirror_1", "B", {"ma1": [3, -1, -2]}),
-
-    "XCSA": ("shunt_cascode", "A", {"cs_lo": [-0.5, 1.5], "cs_hi": [0.5, -1.5]}),
-    "XCSB": ("shunt_cascode", "B", {"cs_lo": [0.5, -1.5], "cs_hi": [-0.5, 1.5]}),
-    "XMSA1": ("shunt_lower", "A", {"ms_1": [-1.5], "ms_2": [1.5], "ms_3": [-0.5], "ms_4": [0.5]}),
-    "XMSB1": ("shunt_lower", "B", {"ms_1": [1.5], "ms_2": [-1.5], "ms_3": [0.5], "ms_4": [-0.5]}),
-    "XMSA2": ("shunt_upper", "A", {"ms_1": [0.5], "ms_2": [-0.5], "ms_3": [1.5], "ms_4": [-1.5]}),
-    "XMSB2": ("shunt_upper", "B", {"ms_1": [-0.5], "ms_2": [0.5], "ms_3": [-1.5], "ms_4": [1.5]}),
+    # shunt sources
+    "XCSA": ("shunt_cascode", {"cs_lo": [-0.5, 1.5], "cs_hi": [0.5, -1.5]}),
+    "XMSA1": ("shunt_lower", {"ms_1": [-1.5], "ms_2": [1.5], "ms_3": [-0.5], "ms_4": [0.5]}),
+    "XMSA2": ("shunt_upper", {"ms_1": [0.5], "ms_2": [-0.5], "ms_3": [1.5], "ms_4": [-1.5]}),
 }
 
+
+def twin(name):
+    return name[::-1].replace("A", "B", 1)[::-1]
+
+
+def placements():
+    for name, (group, where) in PLACE.items():
+        if "A" not in name:
+            yield name, group, None, where
+            continue
+        yield name, group, "A" if group else None, where
+        mirrored = {row: [-slot for slot in slots] for row, slots in where.items()}
+        yield twin(name), group, "B" if group else None, mirrored
+
+
 # rows from the bottom: name, kind, dummy slots inside the row
-# A row that holds a matched group also gets a dummy at each end of it. Pieces of no group
-# stand outside the group, packed outward in the order of their slots.
+# The injection units sit below the ptap row tap_vss_mid and the latch above it, so no clocked net
+# comes near a unit's inner nets. The shunt sources sit on top, next to their USA and USB ends.
 ROWS = [
+    # injection units
+    ("tap_vdd_bottom", "ntap", []),
+    ("ma2", "p", [0]),
+    ("ma1", "p", [0]),
+    ("sw_lo", "p", []),
+    ("sw_hi", "p", []),
+    ("cas_lo", "p", []),
+    ("cas_hi", "p", []),
+    ("tap_vdd_units", "ntap", []),
+    ("tap_vss_units", "ptap", []),
     ("n_gate", "n", []),
     ("n_dump", "n", []),
-    ("tap_vss_low", "ptap", []),
+    ("tap_vss_mid", "ptap", []),
+    # latch, equalizers, loads and outputs
     ("nl_lo", "n", []),
     ("nl_hi", "n", []),
+    ("n_eg", "n", []),
     ("tap_vss_high", "ptap", []),
     ("tap_vdd_low", "ntap", []),
     ("ca_lo", "p", []),
     ("load_lo", "p", []),
     ("load_hi", "p", []),
     ("tap_vdd_mid", "ntap", []),
-    ("sw_lo", "p", []),
-    ("sw_hi", "p", []),
-    ("tap_vdd_switch", "ntap", []),
-    ("ma2", "p", [0]),
-    ("ma1", "p", [0]),
+    # shunt sources
     ("cs_lo", "p", []),
     ("cs_hi", "p", []),
     ("tap_vdd_upper", "ntap", []),
@@ -128,42 +119,102 @@ ROWS = [
     ("tap_vdd_top", "ntap", []),
 ]
 
+def mirrored(column):
+    return -column if isinstance(column, int) else (-column[0], *column[1:])
+
+
+# wiring, net by net
+# A channel is named after the row above it ("top" above the last row). Each net lists its Metal2
+# tracks as (channel, index from the channel's bottom) and its Metal3 columns as x in column pitches
+# from the axis, or as (x, first channel, last channel) for a column that serves only those channels.
+# Every drain, source and gate of a piece drops a straight Metal1 stub to its net's
+# track in the channel next to it: strips up into the channel above their row, to the net's lowest
+# track there, gates down into the channel below, to its highest. A track runs from its first to its
+# last stub or column, and a column from the net's lowest track to its highest, with a via at every
+# crossing of the net's own track and column. pair() writes an A net and its B mirror image: the
+# same tracks (indices A then B where the two cross the axis and need two) and mirrored columns.
+def pair(a_net, b_net, tracks, columns):
+    return {a_net: ([(row, index[0]) for row, *index in tracks], columns),
+            b_net: ([(row, index[-1]) for row, *index in tracks], [mirrored(x) for x in columns])}
+
+
+ROUTES = {
+    # supplies, on the outer columns; their tracks double as shields
+    # VDD also rises at +-14 between the A and B cascode-gate columns on each side, in the units'
+    # region only, so that it runs past no output node of the latch region.
+    "VDD": ([("ma1", 0), ("ma1", 2), ("sw_lo", 0), ("sw_lo", 2), ("sw_hi", 0),
+             ("cas_lo", 0), ("cas_lo", 13), ("cas_lo", 15), ("cas_lo", 17), ("cas_lo", 19),
+             ("cas_hi", 0), ("cas_hi", 3), ("cas_hi", 9), ("tap_vdd_units", 0), ("tap_vdd_units", 3),
+             ("tap_vdd_units", 7), ("ca_lo", 0), ("ca_lo", 6), ("ca_lo", 10),
+             ("load_lo", 0), ("load_lo", 6), ("load_lo", 12), ("load_lo", 14), ("load_lo", 16),
+             ("load_hi", 0), ("load_hi", 5), ("load_hi", 11), ("tap_vdd_mid", 0), ("tap_vdd_mid", 4),
+             ("tap_vdd_mid", 8), ("cs_hi", 0), ("tap_vdd_upper", 0), ("ms_2", 0), ("ms_3", 0), ("ms_4", 0),
+             ("tap_vdd_top", 0)], [-44, (-14, "ma1", "tap_vdd_units"), (14, "ma1", "tap_vdd_units"), 44]),
+    "VSS": ([("n_dump", 0), ("n_dump", 4), ("tap_vss_mid", 0), ("tap_vss_mid", 6), ("tap_vss_mid", 9),
+             ("nl_lo", 0), ("nl_lo", 4), ("nl_lo", 8), ("nl_hi", 0), ("nl_hi", 3), ("nl_hi", 9),
+             ("n_eg", 0), ("n_eg", 5), ("n_eg", 11), ("load_hi", 1), ("tap_vdd_mid", 1)], [-43, 43]),
+
+    # biases, up the far sides past the latch rows
+    "VPB": ([("ma2", 0), ("ma1", 4), ("ms_1", 0), ("ms_2", 5), ("ms_3", 5), ("ms_4", 5)], [-38, 38]),
+    "VPC": ([("n_dump", 2), ("tap_vss_mid", 3), ("cs_lo", 0), ("cs_hi", 5)], [-37, 37]),
+
+    # latch nodes, an empty track from each other and from the supply tracks that enclose them
+    # Where both cross the axis they take whole tracks of their own, else one track split at the axis.
+    **pair("SA", "SB", [("cas_hi", 5, 7), ("tap_vdd_units", 5), ("nl_lo", 6), ("nl_hi", 5, 7), ("n_eg", 7, 9),
+                        ("ca_lo", 8), ("load_lo", 8, 10), ("load_hi", 7, 9), ("tap_vdd_mid", 6)], [-2]),
+
+    # injection units: mirror drains, cascode sources, dump nodes and cascode gates
+    # Each crosses the axis once, between the two rows of its cross-quad, on a track of its own.
+    **pair("MA2", "MB2", [("ma1", 1, 3), ("sw_hi", 2, 4), ("cas_lo", 3, 4)], [4]),
+    **pair("MA1", "MB1", [("sw_lo", 1, 3), ("sw_hi", 2, 4), ("cas_lo", 1, 2)], [-3]),
+    **pair("CA1", "CB1", [("sw_hi", 1), ("cas_lo", 5, 6), ("tap_vdd_units", 1, 2)], [-1]),
+    **pair("CA2", "CB2", [("sw_hi", 3), ("cas_lo", 8, 7), ("cas_hi", 1, 2)], [5]),
+    **pair("DA1", "DB1", [("sw_hi", 1), ("cas_lo", 9, 10), ("n_dump", 5), ("tap_vss_mid", 1)], [-7]),
+    **pair("DA2", "DB2", [("sw_hi", 3), ("cas_lo", 12, 11), ("n_dump", 6), ("tap_vss_mid", 2)], [9]),
+    # A and B cascode gates meet only beyond a supply or VPC track, or the VDD column at +-14
+    **pair("GA1", "GB1", [("sw_hi", 1), ("cas_lo", 14, 16), ("cas_hi", 10), ("n_dump", 1), ("tap_vss_mid", 4, 8)],
+           [-12]),
+    **pair("GA2", "GB2", [("sw_hi", 3), ("cas_lo", 18, 20), ("n_dump", 3), ("tap_vss_mid", 5, 7)], [16]),
+
+    # unit controls
+    **pair("DUMP_A1_N", "DUMP_B1_N", [("sw_lo", 4), ("sw_hi", 5, 6), ("n_gate", 0), ("n_dump", 7, 8)], [-8]),
+    **pair("DUMP_A2_N", "DUMP_B2_N", [("sw_lo", 5), ("sw_hi", 7, 8), ("n_gate", 1), ("n_dump", 9, 10)], [10]),
+    **pair("INJ_A1_N", "INJ_B1_N", [("sw_lo", 6), ("sw_hi", 9, 10)], [-2]),
+    **pair("INJ_A2_N", "INJ_B2_N", [("sw_lo", 6), ("sw_hi", 11, 12)], [6]),
+
+    # clocks and clocked nodes, inside the latch region
+    "EQ": ([("nl_lo", 3), ("nl_hi", 10), ("n_eg", 12)], [0]),
+    "EQ_N": ([("ca_lo", 2)], []),
+    "LAT": ([("nl_lo", 1), ("ca_lo", 1)], [-22, 22]),
+    "LAT_N": ([("nl_lo", 2), ("load_lo", 17), ("load_hi", 13)], [-25, 25]),
+    "TAIL": ([("nl_hi", 1), ("n_eg", 1)], [-3, 3]),
+    "HEAD": ([("load_hi", 2), ("tap_vdd_mid", 2)], [-4, 4]),
+
+    # load gates and outputs
+    # XPDA's gate and XPGB's drain meet in x, so GA and GB each take a second track in load_lo
+    **pair("GA", "GB", [("nl_hi", 2), ("tap_vss_high", 0, 1), ("load_lo", 5), ("load_lo", 13, 15), ("load_hi", 12)],
+           [-10]),
+    **pair("XA", "XB", [("nl_hi", 11), ("n_eg", 2), ("ca_lo", 3), ("load_lo", 1)], [-13]),
+    # XA and YA swing against each other, so their tracks keep an empty one between them
+    **pair("YA", "YB", [("nl_hi", 13), ("n_eg", 4), ("ca_lo", 5), ("load_lo", 3)], [-17]),
+    **pair("DOUT", "DOUTB", [("n_eg", 2), ("load_lo", 1)], [-19]),
+
+    # shunt sources
+    **pair("USA", "USB", [("load_lo", 4), ("load_hi", 3, 4), ("tap_vdd_mid", 3), ("cs_hi", 3, 4),
+                          ("tap_vdd_upper", 3, 4)], [-34]),
+    **pair("MSA", "MSB", [("cs_hi", 1, 2), ("tap_vdd_upper", 1, 2), ("ms_2", 1, 2), ("ms_3", 1, 2), ("ms_4", 1, 2),
+                          ("tap_vdd_top", 1, 2)], [-40]),
+    **pair("MSA1", "MSB1", [("ms_2", 3, 4), ("ms_3", 3, 4), ("ms_4", 3, 4), ("tap_vdd_top", 3, 4)], [-41]),
+}
+
 # geometry in nm
-GRID = 5
-GAP = 300
-TRACK = 480
-COLUMN = 480
-WIRE = 200
-STRIP = 160
-PAD_W = 210
-PAD_H = 290
-VIA = 190
-SHARE = 400
-CONT = 160
-END = 150
-GATE_CONT_TOP = 270
-GATE_PAD_LOW = 480
-GATE_PAD_HIGH = 220
-POLY_LOW = 500
-TAP_H = 300
-CHANNEL_LOW = 300
-CHANNEL_HIGH = 800
+GRID, GAP, TRACK, COLUMN, WIRE, STRIP, VIA, CONT, END, SHARE = 5, 300, 480, 480, 200, 160, 190, 160, 150, 400
+PAD_W, PAD_H, TAP_H, CHANNEL_LOW, CHANNEL_HIGH = 210, 290, 300, 300, 800
+GATE_CONT_TOP, GATE_PAD_LOW, GATE_PAD_HIGH, POLY_LOW = 270, 480, 220, 500
 SUPPLIES = {"p": "VDD", "n": "VSS", "ntap": "VDD", "ptap": "VSS"}
 TIES = ("ptap", "ntap")
-# latch nodes, whose wiring sets the decision time
+# latch nodes: each stub of either one crosses both of their tracks, so SA and SB load alike
 CRITICAL = ("SA", "SB")
-# output chain, on minimum devices
-CHAIN = ("XA", "XB", "YA", "YB", "DOUT", "DOUTB")
-# pairs whose halves meet on whole tracks in each channel, with no column on the far side
-# GA and GB keep crossed pairs: on whole tracks they would lie at two heights beside SA and SB.
-WHOLE = CRITICAL
-# Output stages drawn upside down, with gate up and strips down. Turning every other stage lets XA
-# and DOUT meet their next gates in the channels beside the wells' edge instead of crossing two rows.
-FLIPPED = ("XNYA", "XNYB", "XPOA", "XPOB", "XPZA", "XPZB")
-# LAT_N reaches from the NMOS latch to the PMOS head, so it takes the one column on the axis.
-AXIS = ("LAT_N",)
-# nets that choose their columns first, in this order, each with a free column beside it
-FIRST = (AXIS, CRITICAL, ("XA", "XB"), ("GA", "GB"), CHAIN, ("LAT",), ("EQ", "USA", "USB"))
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -177,17 +228,12 @@ class LayoutError(Exception):
     pass
 
 
-def nm(value_um):
-    return int(round(value_um * 1000))
-
-
 def length_nm(text):
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", text.lower())
     if not match:
         raise LayoutError(f"cannot read the size {text}")
     number, unit = match.groups()
-    value = float(number) * (SCALE[unit] if unit else 1.0)
-    return int(round(value * 1e9))
+    return int(round(float(number) * (SCALE[unit] if unit else 1.0) * 1e9))
 
 
 # netlist
@@ -237,18 +283,16 @@ class Kit:
                 raise LayoutError(f"a finger of {width / fingers} nm is off the kit's grid")
             params = {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "ng": str(fingers)}
             cell = self.layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev", params)
-            self.cells[key] = self.describe(cell)
-        return self.cells[key]
 
-    def describe(self, cell):
-        def boxes(name):
-            region = db.Region(cell.begin_shapes_rec(self.layer[name])).merged()
-            return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
-        activ = db.Region(cell.begin_shapes_rec(self.layer["Activ"])).bbox()
-        gates, strips = boxes("GatPoly"), boxes("M1")
-        if len(strips) != len(gates) + 1:
-            raise LayoutError(f"{cell.name}: {len(strips)} contact strips for {len(gates)} gates")
-        return {"cell": cell, "activ": activ, "gates": gates, "strips": strips}
+            def boxes(name):
+                region = db.Region(cell.begin_shapes_rec(self.layer[name])).merged()
+                return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
+            gates, strips = boxes("GatPoly"), boxes("M1")
+            if len(strips) != len(gates) + 1:
+                raise LayoutError(f"{cell.name}: {len(strips)} contact strips for {len(gates)} gates")
+            activ = db.Region(cell.begin_shapes_rec(self.layer["Activ"])).bbox()
+            self.cells[key] = {"cell": cell, "activ": activ, "gates": gates, "strips": strips}
+        return self.cells[key]
 
 
 # pieces
@@ -257,29 +301,18 @@ class Piece:
         self.name, self.shape, self.slot, self.nets = name, shape, slot, nets
         self.finger, self.length, self.group, self.side = finger, length, group, side
         self.mirrored = slot > 0
-        self.flipped = name in FLIPPED
+        self.dummy = name == "dummy"
         self.at_end = False
         self.x = self.y = 0
-
-    @property
-    def dummy(self):
-        return self.name == "dummy"
-
-    @property
-    def width(self):
-        return self.shape["activ"].width()
-
-    @property
-    def height(self):
-        return self.shape["activ"].height()
+        self.width = shape["activ"].width()
+        self.height = shape["activ"].height()
 
     def box(self, box):
         activ = self.shape["activ"]
         points = []
         for x, y in ((box.left, box.bottom), (box.right, box.top)):
             local = x - activ.left - activ.width() // 2
-            height = activ.top - y if self.flipped else y - activ.bottom
-            points.append((self.x - local if self.mirrored else self.x + local, self.y + height))
+            points.append((self.x - local if self.mirrored else self.x + local, self.y + y - activ.bottom))
         (x0, y0), (x1, y1) = points
         return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
@@ -296,23 +329,21 @@ class Piece:
 
     def trans(self):
         activ = self.shape["activ"]
-        if self.flipped:
-            if self.mirrored:
-                return db.Trans(2, False, self.x + activ.left + activ.width() // 2, self.y + activ.top)
-            return db.Trans(0, True, self.x - activ.left - activ.width() // 2, self.y + activ.top)
+        centre = activ.left + activ.width() // 2
         if self.mirrored:
-            return db.Trans(2, True, self.x + activ.left + activ.width() // 2, self.y - activ.bottom)
-        return db.Trans(0, False, self.x - activ.left - activ.width() // 2, self.y - activ.bottom)
+            return db.Trans(2, True, self.x + centre, self.y - activ.bottom)
+        return db.Trans(0, False, self.x - centre, self.y - activ.bottom)
 
 
 def make_pieces(kit, devices):
-    missing, extra = sorted(set(devices) - set(PLACE)), sorted(set(PLACE) - set(devices))
+    placed = {name for name, *_ in placements()}
+    missing, extra = sorted(set(devices) - placed), sorted(placed - set(devices))
     if missing or extra:
         raise LayoutError(f"the placement table and the netlist differ: not placed {missing}, "
                           f"not in the netlist {extra}")
     kinds = {row: kind for row, kind, _ in ROWS}
     rows = {row: [] for row in kinds}
-    for name, (group, side, where) in PLACE.items():
+    for name, group, side, where in placements():
         device = devices[name]
         count = sum(len(slots) for slots in where.values())
         if device["ng"] % count == 0:
@@ -354,13 +385,10 @@ def add_dummies(kit, rows):
 
 def place_rows(rows):
     """x of each piece. A group's pieces share one pitch, so that their slots weigh the centroids exactly."""
-    reach = 0
     for row, pieces in rows.items():
-        taken = {}
-        for piece in pieces:
-            if piece.slot in taken:
-                raise LayoutError(f"row {row}: slot {piece.slot} holds {taken[piece.slot]} and {piece.name}")
-            taken[piece.slot] = piece.name
+        slots = [piece.slot for piece in pieces]
+        if len(slots) != len(set(slots)):
+            raise LayoutError(f"row {row}: two pieces share a slot")
         grouped = [piece for piece in pieces if piece.group or (piece.dummy and not piece.at_end)]
         loose = sorted((piece for piece in pieces if not piece.group and not piece.dummy),
                        key=lambda piece: abs(piece.slot))
@@ -388,15 +416,13 @@ def place_rows(rows):
             away = start + (GAP if start else GAP // 2) + piece.width // 2
             piece.x = away if piece.slot > 0 else -away
             edge = max(edge, abs(piece.x) + piece.width // 2)
-        reach = max([reach] + [abs(piece.x) + piece.width // 2 for piece in pieces])
-    return reach
 
 
 def mirror_map(rows):
     """The net that each net becomes in the mirror image, read from the pieces at opposite slots."""
-    pairs = {}
+    pairs = {"VDD": "VDD", "VSS": "VSS"}
 
-    def pair(first, second, where):
+    def pair_up(first, second, where):
         for one, other in ((first, second), (second, first)):
             if pairs.setdefault(one, other) != other:
                 raise LayoutError(f"{where}: {one} mirrors both {pairs[one]} and {other}")
@@ -411,401 +437,71 @@ def mirror_map(rows):
             if piece.slot == 0:
                 nets = [net for _, net in piece.strips()]
                 for index, net in enumerate(nets):
-                    pair(net, nets[-1 - index], where)
-                pair(piece.nets["g"], piece.nets["g"], where)
+                    pair_up(net, nets[-1 - index], where)
+                pair_up(piece.nets["g"], piece.nets["g"], where)
             else:
                 for role in "dgs":
-                    pair(piece.nets[role], other.nets[role], where)
-    for supply in ("VDD", "VSS"):
-        pair(supply, supply, "supplies")
+                    pair_up(piece.nets[role], other.nets[role], where)
     return pairs
 
 
-# routing
-# A net that is its own mirror image runs on one full track. A pair of nets A and B takes two
-# tracks where it spans the axis, A left with B right on one and B left with A right on the other,
-# so the wiring of A is the mirror image of that of B. Each side of a net rises on its own Metal3
-# column, and one jumper pair of Metal2 tracks joins the two columns of A and of B.
-class Channel:
-    def __init__(self, index):
-        self.index = index
-        self.stubs = []
-        self.units = []
-        self.jumpers = []
-        self.supply = "VDD"
-        self.track_of = {}
-        self.shields = []
-        self.full = set()
-        self.whole = set()
-        self.y = 0
-
-    def segments(self):
-        return {(net, side) for net, side, _, _ in self.stubs}
+def stretch(low, high):
+    if high - low >= 800:
+        return low, high
+    centre = (low + high) // (2 * GRID) * GRID
+    return centre - 400, centre + 400
 
 
-def weight(channel, members, rank):
-    """Sort key within a rank. Units met from both sides go lower the more of their stubs come from
-    below, and the latch nodes count four times, since their stubs are the ones that slow the latch."""
-    below = sum(1 for n, p, _, up in channel.stubs if (n, p) in members and up)
-    above = sum(1 for n, p, _, up in channel.stubs if (n, p) in members and not up)
-    if rank == 0:
-        return -below
-    if rank == 2:
-        return above
-    scale = 4 if any(net in CRITICAL for net, _ in members) else 1
-    return scale * (above - below)
+def place(column):
+    return (column, None, None) if isinstance(column, int) else column
 
 
-def route(rows, mirror, reach):
-    row_names = [row for row, _, _ in ROWS]
-    kinds = {row: kind for row, kind, _ in ROWS}
-    channels = [Channel(index) for index in range(len(ROWS) + 1)]
-    for index, row in enumerate(row_names):
-        if kinds[row] in ("n", "ptap"):
-            for channel in channels[:index + 2]:
-                channel.supply = "VSS"
-
-    def side(net, x):
-        return "F" if mirror[net] == net else ("L" if x < 0 else "R")
-
-    # stubs: drains and sources up into the channel above a row, gates down into the one below
-    for index, row in enumerate(row_names):
-        for piece in rows[row]:
-            below, above = channels[index], channels[index + 1]
-            if piece.flipped:
-                below, above = above, below
-            for strip, net in piece.strips():
-                x = strip.center().x
-                above.stubs.append((net, side(net, x), x, not piece.flipped))
-            if not piece.dummy:
-                net = piece.nets["g"]
-                below.stubs.append((net, side(net, piece.x), piece.x, piece.flipped))
-
-    # lower track of each whole pair
-    # The lower of A and B has the shorter stubs from below and the longer ones from above, so the
-    # channels where A goes lower are chosen to even these out over the whole net.
-    lower = set()
-    for net in WHOLE:
-        if net > mirror[net]:
-            continue
-        leans = []
-        for channel in channels:
-            sides = {part for n, part, _, _ in channel.stubs if n == net}
-            if "R" in sides or any(n == mirror[net] and part == "L" for n, part, _, _ in channel.stubs):
-                leans.append((channel.index, sum(1 if up else -1 for n, _, _, up in channel.stubs if n == net)))
-        best = min(itertools.product((1, -1), repeat=len(leans)),
-                   key=lambda signs: (abs(sum(sign * lean for sign, (_, lean) in zip(signs, leans))),
-                                      -sum(sign * lean for sign, (_, lean) in zip(signs, leans)), signs[::-1]))
-        lower.update((index, net) for sign, (index, _) in zip(best, leans) if sign > 0)
-
-    # track units: a full track, a shared track of two halves, a crossed pair or a whole pair of tracks
-    for channel in channels:
-        segments = channel.segments()
-        below = {(n, s) for n, s, _, up in channel.stubs if up}
-        above = {(n, s) for n, s, _, up in channel.stubs if not up}
-        done = set()
-        for segment in sorted(segments):
-            net, part = segment
-            if net in done:
-                continue
-            partner = mirror[net]
-            done.update((net, partner))
-            if part == "F":
-                unit = [[segment]]
-            elif net in WHOLE and ((net, "R") in segments or (partner, "L") in segments):
-                # A whole track of A and one of B replace the crossed pair, with an empty track
-                # between them.
-                first, second = sorted((net, partner))
-                if (channel.index, first) not in lower:
-                    first, second = second, first
-                tracks = [[(first, "W")] + [(first, side) for side in "LR" if (first, side) in segments],
-                          [(second, "W")] + [(second, side) for side in "LR" if (second, side) in segments]]
-                tracks.insert(1, [])
-                members = {seg for track in tracks for seg in track}
-                rank = 0 if not members & above else (2 if not members & below else 1)
-                channel.units.append((rank, 0, weight(channel, members, rank), sorted(members)[0], tracks))
-                channel.whole.update((first, second))
-                continue
-            else:
-                first, second = sorted((net, partner))
-                tracks = []
-                if (first, "L") in segments:
-                    tracks.append([(first, "L"), (second, "R")])
-                if (first, "R") in segments:
-                    tracks.append([(second, "L"), (first, "R")])
-                unit = tracks
-            members = {seg for track in unit for seg in track}
-            rank = 0 if not members & above else (2 if not members & below else 1)
-            count = weight(channel, members, rank)
-            # The two tracks of a pair sort apart, so that A and B do not run side by side.
-            for half, track in enumerate(unit):
-                channel.units.append((rank, half, count, sorted(members)[0], [track]))
-
-    # jumpers between the two columns of a net that has stubs on both sides of the axis
-    # Each jumper pair lies between two tracks of the region's supply, so that A and B see the
-    # same neighbours; the supply takes an extra track in that channel where needed.
-    jumpered = set()
-    levels = {}
-    for channel in channels:
-        for segment in channel.segments():
-            levels.setdefault(segment, set()).add(2 * channel.index)
-    for index, row in enumerate(row_names):
-        if kinds[row] in TIES:
-            levels.setdefault((SUPPLIES[kinds[row]], "F"), set()).add(2 * index + 1)
-    for net in WHOLE:
-        kept = (net, "L" if net < mirror[net] else "R")
-        dropped = (net, "R" if net < mirror[net] else "L")
-        for channel in channels:
-            if net in channel.whole:
-                levels.setdefault(kept, set()).add(2 * channel.index)
-        levels.pop(dropped, None)
-    critical = [level for segment, found in levels.items() if segment[0] in CRITICAL for level in found]
-    for net in sorted({net for net, part in levels if part == "L"}):
-        partner = mirror[net]
-        if net > partner or (net, "R") not in levels or net in WHOLE:
-            continue
-        span = levels[(net, "L")] | levels[(net, "R")]
-
-        # A jumper stays off the path of SA and SB where a short column extension allows, because
-        # every track in between lengthens the latch nodes.
-        def cost(channel):
-            level = 2 * channel.index
-            added = sum(max(0, min(levels[(net, part)]) - level, level - max(levels[(net, part)])) for part in "LR")
-            inside = min(span) < level < max(span)
-            on_path = min(critical) < level < max(critical)
-            tracks = sum(len(unit[-1]) for unit in channel.units) + 3 * len(channel.jumpers)
-            return added + 6 * on_path, inside, tracks, channel.index
-
-        chosen = min((ch for ch in channels if min(span) <= 2 * ch.index <= max(span)), key=cost)
-        chosen.jumpers.append((net, partner))
-        jumpered.update((net, partner))
-        for one in (net, partner):
-            for part in "LR":
-                levels[(one, part)].add(2 * chosen.index)
-    for channel in channels:
-        if channel.jumpers:
-            shield = (channel.supply, "F")
-            levels.setdefault(shield, set()).add(2 * channel.index)
-            tracks = [[shield]]
-            for net, partner in channel.jumpers:
-                tracks += [[(net, "J")], [(partner, "J")], [shield]]
-            channel.units.append((1.5, 0, 0, shield, tracks))
-
-    # The latch nodes lie between two tracks of the region's supply, one empty track away on each
-    # side, so that every other net of the channel meets SA and SB only beyond a shield.
-    for channel in channels:
-        shield = (channel.supply, "F")
-        units = []
-        for rank, half, count, key, tracks in channel.units:
-            if any(net in CRITICAL for track in tracks for net, _ in track):
-                levels.setdefault(shield, set()).add(2 * channel.index)
-                tracks = [[shield], []] + tracks + [[], [shield]]
-            units.append((rank, half, count, key, tracks))
-        # shield tracks take the supply's stubs
-        if len(units) > 1 and any(unit[-1][0] == [shield] and len(unit[-1]) > 1 for unit in units):
-            units = [unit for unit in units if unit[-1] != [[shield]]]
-        channel.units = units
-
-    # columns
-    columns = {}
-    used = {}
-    spans = {}
-    ranges = {}
-    for channel in channels:
-        for net, part, x, _ in channel.stubs:
-            low, high = spans.get((net, part), (x, x))
-            spans[(net, part)] = (min(low, x), max(high, x))
-            key = (net, "W" if net in channel.whole else part, channel.index)
-            low, high = ranges.get(key, (x, x))
-            ranges[key] = (min(low, x), max(high, x))
-
-    def detour(x, segment):
-        net, part = segment
-        total = 0
-        for (other, side, _), (low, high) in ranges.items():
-            if other == net and side in (part, "W"):
-                total += max(0, low - x) + max(0, x - high)
-        return total
-
-    def free(x, segment):
-        low, high = min(levels[segment]), max(levels[segment])
-        return all(high < other_low or low > other_high for other_low, other_high in used.get(x, []))
-
-    def priority(segment):
-        return next((rank for rank, nets in enumerate(FIRST) if segment[0] in nets), len(FIRST))
-
-    def take(x, segment):
-        span = (min(levels[segment]), max(levels[segment]))
-        used.setdefault(x, []).append(span)
-        columns.setdefault(segment, []).append(x)
-        for step in range(1, clearance(segment) + 1):
-            for neighbour in (x - step * COLUMN, x + step * COLUMN):
-                used.setdefault(neighbour, []).append(span)
-
-    def clearance(segment):
-        return 2 if segment[0] in CRITICAL else (1 if priority(segment) < len(FIRST) else 0)
-
-    def roomy(x, segment):
-        reach = clearance(segment)
-        return all(free(x + step * COLUMN, segment) for step in range(-reach, reach + 1))
-
-    edge = (reach + 2 * COLUMN) // COLUMN
-    for offset, supply in ((0, "VSS"), (1, "VDD")):
-        take((edge + offset) * COLUMN, (supply, "F"))
-        take(-(edge + offset) * COLUMN, (supply, "F"))
-    wanted = [segment for segment in levels if segment not in columns
-              and (len(levels[segment]) > 1 or segment[0] in jumpered)]
-    for segment in sorted(wanted, key=lambda seg: (priority(seg), -(max(levels[seg]) - min(levels[seg])), seg)):
-        if segment in columns:
-            continue
-        net, part = segment
-        low, high = spans.get(segment, (0, 0))
-        target = 0 if net in jumpered else (low + high) // 2
-        order = (lambda k: (abs(k * COLUMN - target), k)) if net in jumpered or part == "F" else \
-            (lambda k: (detour(k * COLUMN, segment), abs(k * COLUMN - target), k))
-        for k in sorted(range(-edge + 1, edge), key=order):
-            x = k * COLUMN
-            if part == "F":
-                if k == 0 and free(0, segment):
-                    take(0, segment)
-                    break
-                if k != 0 and roomy(x, segment) and roomy(-x, segment):
-                    take(x, segment)
-                    take(-x, segment)
-                    break
-            elif (x < 0) == (part == "L") and k != 0:
-                other = (mirror[net], "R" if part == "L" else "L")
-                if roomy(x, segment) and roomy(-x, other):
-                    take(x, segment)
-                    take(-x, other)
-                    break
-        else:
-            raise LayoutError(f"no free column for {net}")
-
-    # tracks in each channel, lower row's nets first
-    # Nets met from both sides sit in the middle, in the first order in which no stub from below
-    # passes a stub from above on its way to a higher track.
-    for channel in channels:
-        units = sorted(channel.units, key=lambda item: item[:4])
-        middle = [unit for unit in units if unit[0] == 1]
-        others = [unit for unit in units if unit[0] != 1]
-        for count, order in enumerate(itertools.permutations(middle)):
-            arranged = sorted(others + list(order), key=lambda item: item[0])
-            track_of, shields, full = assign(arranged, channel, columns)
-            if not crossing(channel, track_of) or count > 5000:
-                break
-
-        channel.track_of, channel.shields, channel.full = track_of, shields, full
-    return channels, columns
-
-
-def assign(units, channel, columns):
-    """Tracks packed left edge first. A unit sits above every unit placed before it that it meets in x,
-    so stubs keep the order that the unit list gives them, and units apart in x share a track."""
-    track_of, shields, taken, placed, full = {}, [], {}, [], set()
-
-    def meets(first, second):
-        return any(low < other_high + SHARE and other_low < high + SHARE
-                   for low, high in first for other_low, other_high in second)
-
-    for *_, unit in units:
-        block = len(unit) > 1
-        spans = [[span for segment in track for span in reach_of(channel, columns, segment, block)]
-                 for track in unit]
-        reach = [span for track in spans for span in track]
-        position = max([top + 1 for other, top in placed if meets(reach, other)] + [0])
-        while any(meets(reach, taken.get(lane, [])) for lane in range(position, position + len(unit))):
-            position += 1
-        for offset, (track, span) in enumerate(zip(unit, spans)):
-            for segment in track:
-                if segment in track_of:
-                    shields.append((segment, position + offset))
-                else:
-                    track_of[segment] = position + offset
-            taken.setdefault(position + offset, []).extend(span)
-            if block:
-                full.update(position + offset for net, _ in track if net in SUPPLIES.values())
-        placed.append((reach, position + len(unit) - 1))
-    return track_of, shields, full
-
-
-def crossing(channel, track_of):
-    for net_up, part_up, x_up, up in channel.stubs:
-        for net_down, part_down, x_down, down in channel.stubs:
-            if up and not down and net_up != net_down and abs(x_up - x_down) < PAD_W + 180 \
-                    and track_of[(net_up, part_up)] >= track_of[(net_down, part_down)]:
-                return (f"channel {channel.index}: {net_up} from below meets {net_down} from above "
-                        f"at x = {x_up / 1000} um")
-    return None
-
-
-def reach_of(channel, columns, segment, full=False):
-    """Where a segment runs in its channel. A supply track that only serves stubs runs from each edge
-    column to the innermost stub on that side, which leaves the middle of the track to other nets."""
-    net, part = segment
-    xs = [x for n, p, x, _ in channel.stubs if (n, p) == segment]
-    if full or net not in SUPPLIES.values() or not xs:
-        return [extent(channel, columns, segment)]
-    edge = max(abs(x) for x in columns[segment]) + END
-    spans = []
-    if any(x <= 0 for x in xs):
-        spans.append((-edge, max(x for x in xs if x <= 0) + END))
-    if any(x >= 0 for x in xs):
-        spans.append((min(x for x in xs if x >= 0) - END, edge))
-    return spans
-
-
-def extent(channel, columns, segment):
-    net, part = segment
-    xs = [x for n, p, x, _ in channel.stubs if (n, p) == segment]
-    if part == "W":
-        xs = [x for n, p, x, _ in channel.stubs if n == net]
-        xs += columns.get((net, "L"), []) + columns.get((net, "R"), [])
-    elif part == "J":
-        xs += columns[(net, "L")] + columns[(net, "R")]
-    else:
-        xs += columns.get(segment, [])
-    low, high = min(xs) - END, max(xs) + END
-    if high - low < 800:
-        if part == "L":
-            low = high - 800
-        elif part == "R":
-            high = low + 800
-        else:
-            low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
-    if (part == "L" and high > -105) or (part == "R" and low < 105):
-        raise LayoutError(f"channel {channel.index}: the {part} half of {net} reaches the axis")
-    return low, high
+def check_routes(mirror, ports):
+    for net, (tracks, columns) in ROUTES.items():
+        other = mirror.get(net)
+        if other is None:
+            raise LayoutError(f"routes: {net} reaches no device")
+        if other != net and (other not in ROUTES
+                             or sorted(map(str, ROUTES[other][1])) != sorted(str(mirrored(x)) for x in columns)
+                             or sorted(row for row, _ in ROUTES[other][0]) != sorted(row for row, _ in tracks)):
+            raise LayoutError(f"routes: {net} and {other} are no mirror images")
+    for net in ports:
+        if net not in ROUTES:
+            raise LayoutError(f"routes: port {net} has no wiring")
 
 
 def build(kit, devices, ports):
     layout = kit.layout
     top = layout.create_cell(CELL)
     layer = kit.layer
-    row_names = [row for row, _, _ in ROWS]
-    kinds = {row: kind for row, kind, _ in ROWS}
+    names = [row for row, _, _ in ROWS]
+    kinds = dict((row, kind) for row, kind, _ in ROWS)
+    channel_names = names + ["top"]
 
     rows = make_pieces(kit, devices)
     add_dummies(kit, rows)
-    reach = place_rows(rows)
+    place_rows(rows)
     mirror = mirror_map(rows)
-    for net in ports:
-        if net not in mirror:
-            raise LayoutError(f"port {net} reaches no device")
-    channels, columns = route(rows, mirror, reach)
+    check_routes(mirror, ports)
+
+    def rect(name, x0, y0, x1, y1):
+        top.shapes(layer[name]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     # heights
-    y = 0
-    row_y = {}
-    for index, row in enumerate(row_names):
-        channel = channels[index]
-        channel.y = y + CHANNEL_LOW if index else 0
-        count = 1 + max(list(channel.track_of.values()) + [position for _, position in channel.shields] + [0])
-        top_track = channel.y + (count - 1) * TRACK
+    count = {name: 0 for name in channel_names}
+    for tracks, _ in ROUTES.values():
+        for channel, index in tracks:
+            if channel not in count:
+                raise LayoutError(f"routes: no channel {channel}")
+            count[channel] = max(count[channel], index + 1)
+    base, row_y, y = {}, {}, 0
+    for index, row in enumerate(names):
+        base[row] = y + CHANNEL_LOW if index else 0
+        top_track = base[row] + (count[row] - 1) * TRACK
         if kinds[row] in TIES:
             row_y[row] = max(top_track + 550, y + 600)
             y = row_y[row] + TAP_H + 60
-            following = kinds.get(row_names[index + 1]) if index + 1 < len(row_names) else None
+            following = kinds.get(names[index + 1]) if index + 1 < len(names) else None
             if following in TIES and following != kinds[row]:
                 y += 1200
             continue
@@ -813,57 +509,32 @@ def build(kit, devices, ports):
         for piece in rows[row]:
             piece.y = row_y[row]
         y = row_y[row] + max(piece.height for piece in rows[row])
-        # room for the gate contacts of upside-down pieces
-        if any(piece.flipped for piece in rows[row]):
-            y += CHANNEL_HIGH - CHANNEL_LOW
-    channels[-1].y = y + CHANNEL_LOW
+    base["top"] = y + CHANNEL_LOW
 
-    for channel in channels:
-        problem = crossing(channel, channel.track_of)
-        if problem:
-            raise LayoutError(problem)
+    def track_y(channel, index):
+        return base[channel] + index * TRACK
 
-    def rect(name, x0, y0, x1, y1):
-        top.shapes(layer[name]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def track_y(channel, segment):
-        return channel.y + channel.track_of[segment] * TRACK
-
-    def stub_end(channel, net, target, rising):
-        # Where SA and SB lie on two tracks, every stub of either runs across both, so that the
-        # stubs of SA and of SB end at the same heights and meet the shields alike.
-        if net in channel.whole:
-            ys = [track_y(channel, (one, "W")) for one in (net, mirror[net])]
-            return max(ys) if rising else min(ys)
-        return target
-
-    landings = {}
-
-    # devices with their gate contacts and stubs
-    for index, row in enumerate(row_names):
-        pieces = rows[row]
-        for piece in pieces:
+    # stubs: strips up to the net's lowest track above the row, gates down to its highest below
+    stubs = []
+    for index, row in enumerate(names):
+        for piece in rows[row]:
             instance = top.insert(db.CellInstArray(piece.shape["cell"].cell_index(), piece.trans()))
             # Dummies go flat into the top cell: in deep mode the kit's LVS deck drops a device with
             # all terminals on one net only where it sits in the compared cell itself.
             if piece.dummy:
                 instance.flatten()
 
-            # gate contact below the row, or above it for a piece drawn upside down
             gates = piece.gates()
-            sign = -1 if piece.flipped else 1
-            base = piece.y + piece.height if piece.flipped else piece.y
-            edge = max(gate.top for gate in gates) if piece.flipped else min(gate.bottom for gate in gates)
             if len(gates) == 1 and gates[0].width() < 300:
                 gate_x = gates[0].center().x
-                rect("GatPoly", gate_x - 150, base - sign * POLY_LOW, gate_x + 150, edge)
+                rect("GatPoly", gate_x - 150, piece.y - POLY_LOW, gate_x + 150, gates[0].bottom)
             else:
                 gate_x = piece.x if len(gates) > 1 else gates[0].center().x
                 left, right = min(g.left for g in gates), max(g.right for g in gates)
-                rect("GatPoly", left, base - sign * POLY_LOW, right, edge)
-            contact = base - sign * GATE_CONT_TOP
-            rect("Cont", gate_x - CONT // 2, contact - sign * CONT, gate_x + CONT // 2, contact)
-            pad_far, pad_near = base - sign * GATE_PAD_LOW, base - sign * GATE_PAD_HIGH
+                rect("GatPoly", left, piece.y - POLY_LOW, right, min(g.bottom for g in gates))
+            contact = piece.y - GATE_CONT_TOP
+            rect("Cont", gate_x - CONT // 2, contact - CONT, gate_x + CONT // 2, contact)
+            pad_far, pad_near = piece.y - GATE_PAD_LOW, piece.y - GATE_PAD_HIGH
             rect("M1", gate_x - STRIP // 2, pad_far, gate_x + STRIP // 2, pad_near)
             if piece.dummy:
                 strip = piece.strips()[0][0]
@@ -871,29 +542,53 @@ def build(kit, devices, ports):
                 rect("M1", min(strip_x, gate_x) - STRIP // 2, pad_far, max(strip_x, gate_x) + STRIP // 2, pad_near)
                 rect("M1", strip_x - STRIP // 2, pad_far, strip_x + STRIP // 2, strip.bottom)
             else:
-                channel = channels[index + 1] if piece.flipped else channels[index]
-                net = piece.nets["g"]
-                target = track_y(channel, (net, "F" if mirror[net] == net else ("L" if piece.x < 0 else "R")))
-                end = stub_end(channel, net, target, piece.flipped)
-                rect("M1", gate_x - STRIP // 2, end, gate_x + STRIP // 2, pad_near)
-                landings.setdefault(target, []).append(gate_x)
-            channel = channels[index] if piece.flipped else channels[index + 1]
+                stubs.append((row, piece.nets["g"], gate_x, pad_near, False, piece.name))
             for strip, net in piece.strips():
-                x = strip.center().x
-                target = track_y(channel, (net, "F" if mirror[net] == net else ("L" if x < 0 else "R")))
-                start = strip.bottom + 10 if piece.flipped else strip.top - 10
-                rect("M1", x - STRIP // 2, start, x + STRIP // 2, stub_end(channel, net, target, not piece.flipped))
-                landings.setdefault(target, []).append(x)
+                stubs.append((channel_names[index + 1], net, strip.center().x, strip.top - 10, True, piece.name))
 
-        if kinds[row] == "p" and pieces:
-            left = min(piece.x - piece.width // 2 for piece in pieces)
-            right = max(piece.x + piece.width // 2 for piece in pieces)
-            tallest = max(piece.height for piece in pieces)
+        if kinds[row] == "p" and rows[row]:
+            left = min(piece.x - piece.width // 2 for piece in rows[row])
+            right = max(piece.x + piece.width // 2 for piece in rows[row])
+            tallest = max(piece.height for piece in rows[row])
             rect("pSD", left - 180, row_y[row] - 300, right + 180, row_y[row] + tallest + 300)
 
+    # where each stub lands
+    tracks_of = {}
+    for net, (tracks, _) in ROUTES.items():
+        for channel, index in tracks:
+            tracks_of.setdefault((channel, net), []).append(index)
+    landings, spans = [], {}
+    for channel, net, x, start, rising, name in stubs:
+        found = tracks_of.get((channel, net))
+        if not found:
+            raise LayoutError(f"{name}: {net} has no track in channel {channel}")
+        index = min(found) if rising else max(found)
+        end = track_y(channel, index)
+        if net in CRITICAL and (channel, mirror[net]) in tracks_of:
+            both = found + tracks_of[(channel, mirror[net])]
+            end = track_y(channel, max(both) if rising else min(both))
+        rect("M1", x - STRIP // 2, start, x + STRIP // 2, end)
+        landings.append((channel, index, net, x, rising, min(start, end), max(start, end)))
+        spans.setdefault((channel, index, net), []).append(x)
+
+    # Stubs from below and above pass each other only where their pads keep the Metal1 space. Two
+    # stubs of one net that overlap in height are joined instead, since they would leave a notch.
+    for channel, _, net, x, rising, low, high in landings:
+        for other_channel, _, other, other_x, other_rising, other_low, other_high in landings:
+            if other_channel != channel or not rising or other_rising or abs(x - other_x) >= PAD_W + 180:
+                continue
+            if other == net and low < other_high and other_low < high:
+                rect("M1", min(x, other_x), max(low, other_low), max(x, other_x), min(high, other_high))
+            elif other != net and high + PAD_H + 180 > other_low:
+                raise LayoutError(f"channel {channel}: {net} from below meets {other} from above "
+                                  f"at x = {x / 1000} um")
+
     # landings, merged where two of one net come closer than a via space
-    for y_center, xs in landings.items():
-        xs = sorted(xs)
+    by_track = {}
+    for channel, index, net, x, *_ in landings:
+        by_track.setdefault((channel, index, net), set()).add(x)
+    for (channel, index, net), xs in by_track.items():
+        xs, y_center = sorted(xs), track_y(channel, index)
         groups = [[xs[0]]]
         for x in xs[1:]:
             if x - groups[-1][-1] < VIA + 260:
@@ -905,62 +600,81 @@ def build(kit, devices, ports):
             rect("V1", group[0] - VIA // 2, y_center - VIA // 2, group[0] + VIA // 2, y_center + VIA // 2)
 
     # ties
-    edge_x = max(abs(x) for xs in columns.values() for x in xs) + 300
-    for index, row in enumerate(row_names):
+    edge_x = max(abs(place(x)[0]) for _, columns in ROUTES.values() for x in columns) * COLUMN + 300
+    reach = max(abs(piece.x) + piece.width // 2 for pieces in rows.values() for piece in pieces)
+    if edge_x < reach + 2 * COLUMN:
+        raise LayoutError(f"the supply columns stand inside the rows, which reach {reach / 1000} um")
+    for row in names:
         if kinds[row] not in TIES:
             continue
-        base = row_y[row]
-        rect("Activ", -edge_x, base, edge_x, base + TAP_H)
-        rect("M1", -edge_x, base + 20, edge_x, base + TAP_H - 20)
+        y0 = row_y[row]
+        rect("Activ", -edge_x, y0, edge_x, y0 + TAP_H)
+        rect("M1", -edge_x, y0 + 20, edge_x, y0 + TAP_H - 20)
         x = -edge_x + 120
         while x + 120 + CONT <= edge_x:
-            rect("Cont", x, base + 70, x + CONT, base + 70 + CONT)
+            rect("Cont", x, y0 + 70, x + CONT, y0 + 70 + CONT)
             x += 500
         if kinds[row] == "ptap":
-            rect("pSD", -edge_x - 100, base - 100, edge_x + 100, base + TAP_H + 100)
-    ties_p = [row for row in row_names if kinds[row] in ("p", "ntap")]
-    rect("NWell", -edge_x - 400, row_y[ties_p[0]] - 400, edge_x + 400, row_y[ties_p[-1]] + TAP_H + 400)
+            rect("pSD", -edge_x - 100, y0 - 100, edge_x + 100, y0 + TAP_H + 100)
+    wells, start = [], None
+    for index, row in enumerate(names + [None]):
+        inside = row is not None and kinds[row] in ("p", "ntap")
+        if inside and start is None:
+            start = row
+        elif not inside and start is not None:
+            wells.append((start, names[index - 1]))
+            start = None
+    for first, last in wells:
+        rect("NWell", -edge_x - 400, row_y[first] - 400, edge_x + 400, row_y[last] + TAP_H + 400)
 
     # tracks, columns and their vias
-    points = {}
-    for channel in channels:
-        for segment, position in list(channel.track_of.items()) + channel.shields:
-            y_center = channel.y + position * TRACK
-            for low, high in reach_of(channel, columns, segment, position in channel.full):
-                rect("M2", low, y_center - WIRE // 2, high, y_center + WIRE // 2)
-            net, part = segment
-            if part in "JW":
-                reached = columns.get((net, "L"), []) + columns.get((net, "R"), [])
-            else:
-                reached = columns.get(segment, [])
-            for x in reached:
-                points.setdefault((net, x), []).append(y_center)
-    for index, row in enumerate(row_names):
-        if kinds[row] in TIES:
-            net = SUPPLIES[kinds[row]]
-            y_center = row_y[row] + TAP_H // 2
-            for x in columns[(net, "F")]:
-                rect("V1", x - VIA // 2, y_center - VIA // 2, x + VIA // 2, y_center + VIA // 2)
-                rect("M2", x - 400, y_center - WIRE // 2, x + 400, y_center + WIRE // 2)
-                points.setdefault((net, x), []).append(y_center)
-    for (net, x), ys in points.items():
-        for y_center in ys:
-            rect("V2", x - VIA // 2, y_center - VIA // 2, x + VIA // 2, y_center + VIA // 2)
-        low, high = min(ys) - END, max(ys) + END
-        if high - low < 800:
-            low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
-        rect("M3", x - WIRE // 2, low, x + WIRE // 2, high)
+    taken = {}
+    pins = {}
+    order = {name: index for index, name in enumerate(channel_names)}
+
+    def serves(column, channel):
+        _, first, last = place(column)
+        return first is None or order[first] <= order[channel] <= order[last]
+
+    for net, (tracks, columns) in ROUTES.items():
+        for channel, index in tracks:
+            y_center = track_y(channel, index)
+            reached = spans.get((channel, index, net), []) + [place(column)[0] * COLUMN for column in columns
+                                                              if serves(column, channel)]
+            if not reached:
+                raise LayoutError(f"{net}: track {index} in channel {channel} meets nothing")
+            low, high = stretch(min(reached) - END, max(reached) + END)
+            for other_low, other_high, other in taken.get((channel, index), []):
+                if other != net and low < other_high + SHARE and other_low < high + SHARE:
+                    raise LayoutError(f"channel {channel}: {net} and {other} share track {index}")
+            taken.setdefault((channel, index), []).append((low, high, net))
+            rect("M2", low, y_center - WIRE // 2, high, y_center + WIRE // 2)
+        for column in columns:
+            x = place(column)[0] * COLUMN
+            ys = [track_y(channel, index) for channel, index in tracks if serves(column, channel)]
+            for row in names:
+                if SUPPLIES.get(kinds[row]) == net and kinds[row] in TIES and serves(column, row):
+                    y_center = row_y[row] + TAP_H // 2
+                    ys.append(y_center)
+                    rect("V1", x - VIA // 2, y_center - VIA // 2, x + VIA // 2, y_center + VIA // 2)
+                    rect("M2", x - 400, y_center - WIRE // 2, x + 400, y_center + WIRE // 2)
+            for y_center in ys:
+                rect("V2", x - VIA // 2, y_center - VIA // 2, x + VIA // 2, y_center + VIA // 2)
+            low, high = stretch(min(ys) - END, max(ys) + END)
+            for other_low, other_high, other in taken.get(x, []):
+                if other != net and low < other_high + SHARE and other_low < high + SHARE:
+                    raise LayoutError(f"column {x // COLUMN}: {net} and {other} overlap")
+            taken.setdefault(x, []).append((low, high, net))
+            rect("M3", x - WIRE // 2, low, x + WIRE // 2, high)
+            if net not in pins or abs(x) < abs(pins[net][1]):
+                pins[net] = ("M3", x, (low + high) // 2)
+        if not columns:
+            channel, index = tracks[0]
+            pins[net] = ("M2", spans[(channel, index, net)][0], track_y(channel, index))
 
     # port labels
     for net in ports:
-        spots = sorted((x, ys) for (n, x), ys in points.items() if n == net)
-        if spots:
-            x, ys = spots[0]
-            y_center, name = (min(ys) + max(ys)) // 2, "M3"
-        else:
-            channel, segment = next((ch, seg) for ch in channels for seg in ch.track_of if seg[0] == net)
-            low, high = extent(channel, columns, segment)
-            x, y_center, name = (low + high) // 2, track_y(channel, segment), "M2"
+        name, x, y_center = pins[net]
         rect(f"{name}.pin", x - WIRE // 2, y_center - WIRE // 2, x + WIRE // 2, y_center + WIRE // 2)
         top.shapes(layer[f"{name}.text"]).insert(db.Text(net, db.Trans(x, y_center)))
     return top, rows
@@ -981,27 +695,6 @@ def groups_of(rows):
     return [{"name": name, **entry} for name, entry in found.items()]
 
 
-def centroid_offset(layout, top, groups):
-    gate = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))) & \
-        db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
-    worst = 0.0
-    for group in groups:
-        centres = []
-        for side in ("a_boxes", "b_boxes"):
-            area = sum_x = sum_y = 0.0
-            for x0, y0, x1, y1 in group[side]:
-                for polygon in (gate & db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))).each():
-                    centre = polygon.bbox().center()
-                    area += polygon.area()
-                    sum_x += polygon.area() * centre.x
-                    sum_y += polygon.area() * centre.y
-            centres.append((sum_x / area / 1000, sum_y / area / 1000))
-        # only printed here: layout/rules.py judges the centroids on the written GDS
-        offset = max(abs(centres[0][0] - centres[1][0]), abs(centres[0][1] - centres[1][1]))
-        worst = max(worst, offset)
-    return worst
-
-
 def main():
     ports, devices = read_netlist(NETLIST)
     layout = db.Layout()
@@ -1009,7 +702,6 @@ def main():
     kit = Kit(layout)
     top, rows = build(kit, devices, ports)
     groups = groups_of(rows)
-    worst = centroid_offset(layout, top, groups)
     os.makedirs(OUT, exist_ok=True)
     layout.write(os.path.join(OUT, f"{CELL}.gds"))
     with open(os.path.join(OUT, f"{CELL}_groups.json"), "w") as handle:
@@ -1017,7 +709,7 @@ def main():
     box = top.dbbox()
     pieces = sum(len(row) for row in rows.values())
     print(f"{CELL}: {len(devices)} devices in {pieces} pieces, {box.width():.2f} x {box.height():.2f} um, "
-          f"{len(groups)} matched groups, worst centroid offset {worst * 1000:.1f} nm, {time.time() - START:.1f} s")
+          f"{len(groups)} matched groups, {time.time() - START:.1f} s")
 
 
 if __name__ == "__main__":

@@ -81,7 +81,8 @@ The run above ends SIGNOFF OPEN: everything that failed is on the pending list, 
 | CSEL_N | input | column select, active low |
 | PRE_N | input | precharge and equalize, active low |
 | SAE | input | latch enable |
-| P_TH, N_TH | input | 0 0 no threshold, 0 1 p threshold (A side), 1 0 n threshold (B side), 1 1 no threshold |
+| P_TH | input | 1 with N_TH at 0 selects the p threshold (injection on the A side) |
+| N_TH | input | 1 with P_TH at 0 selects the n threshold (injection on the B side). Both pins at 0, or both at 1, select no threshold |
 | RANGE | input | 0 selects 10 mV, 1 selects 20 mV |
 | DOUT | output | 1 when the cell's MA conducts more than MB, valid from the latch phase until PRE_N falls |
 

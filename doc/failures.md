@@ -93,7 +93,20 @@ The read bench put the common mode at the start of evaluate 25 mV (tt), 17 mV (s
 After the shields (the first attempt, under "Dynamic offset on the extraction"), the transient trip at ss_cold, -20 C, still lay up to 0.74 mV (low range) and 1.93 mV (high range) above the static balance, against 0.5 and 1 mV, while tt and ff_hot met both rows. At ss_cold the amplifier's supply sits about 0.45 V above SA and SB, so the NMOS latch pair is below threshold at SAE and regeneration waits about 1 ns for the PMOS head; at the static balance SA-SB at the end of evaluate is 0.17 mV, but the injected side gains about 2 mV of equivalent input during that window. Two more attempts, on scratch copies of the extracted netlist, threshold deck at ss_cold, high range, p read:
 2. The PMOS head switched on before the NMOS tail (LAT driven from LAT_N in rm_sactl): worse; a read at the balance plus 2 mV still resolved the wrong way 2.5 ns into the latch.
 3. The NMOS latch pair twice as wide: the trip fell by about 0.5 mV and stayed about 1.5 mV above the static balance, with more load on SA and SB. Not kept.
-Three attempts are recorded; static_threshold_low and static_threshold_high stay in the pending list with their best figures from CI. The high-range mismatch rows at ss_cold, whose one sample over 24 mV carried this share, are met since the reference was centred (below).
+Three attempts are recorded. The high-range mismatch rows at ss_cold, whose one sample over 24 mV carried this share, are met since the reference was centred (below).
+
+The cause was in the wiring, not in the latch. Rerunning the CI deck at ss_cold, -20 C, with groups of extracted capacitors deleted showed that the 42 couplings (13.9 fF) between the clocked nets (HEAD, TAIL, LAT, LAT_N, EQ, EQ_N) and the injection units' inner nets carried the whole excess, 6.6 fF of it from HEAD to the cascode sources. HEAD rises at SAE, and an injecting unit passes the kick on its cascode source into SA or SB while the latch decides. The first drawing's channel router had put those nets side by side, and the cascode-gate nets ran the height of the amplifier (69 to 76 fF each, 92 fF between the two sides).
+
+4. rm_sa redrawn with the injection units in a region of their own below a substrate tap row, every clocked net above it, and every route written out net by net. The clocked nets now couple 0.001 fF into the inner nets, HEAD nothing into the cascode sources, and the two sides' cascode gates 1.5 fF into each other (`make extraction`). `signoff sim signoff/rhombus_mark.toml threshold --corner ss_cold` on the new extraction put the transient trip within 0.035 to 0.082 mV of the static balance on both ranges at -20, 27 and 85 C. This is the drawing now.
+
+## Read slower on the new drawing
+The redrawn rm_sa decided later than the first drawing: SAE to DOUT at ss, 1.08 V, 85 C went from 3.96 to 4.58 ns, and at ss_cold from 3.49 to 3.94 ns, against 4.0 ns that the 5 ns phase leaves after the 0.5 ns clock to SAE budget and the 0.5 ns validity margin (`signoff sim ... read` with the corner's `--at` values). Deleting extracted capacitors from a copy of the run folder located the time: the coupling between SA and SB (8.8 against 6.3 fF) cost 0.39 ns, the wiring of XA and YA (7.4 against 3.1 fF each, beside a VDD column and each other) 0.36 ns. Three attempts:
+1. The VDD column at x = +-14 pitches, a shield between the cascode-gate columns, cut to the units' region so that it no longer runs beside XA and YA: 4.51 ns.
+2. An empty track between the XA and YA tracks in each channel, and YA's column two pitches further out: 4.47 ns.
+3. The PMOS latch pair XPLA and XPLB from 4/0.5 um to 6/0.3 um. The first stage's gate load on SA and SB is about the same, and regeneration at 1.08 V is carried by these devices. On a copy of the extracted netlist L = 0.4, 0.35, 0.3 and 0.25 um gave 4.05, 3.85, 3.64 and 3.43 ns, and the drawn 6/0.3 um pair 3.31 ns at ss, 1.08 V, 85 C and 3.02 ns at ss_cold. This is the circuit now, and flow/constraint.sdc takes 3.32 ns.
+
+## Offset wider on the new drawing
+The offset bench at tt over 30 samples gave 1.75 mV sigma on the new drawing with the first PMOS latch pair and 1.92 mV with the 6/0.3 um pair (`signoff sim signoff/rhombus_mark.toml offset --corner tt`), where the first drawing had given 1.18 mV over the first 12 samples and 1.20 to 1.33 mV at the CI corners. The extracted devices are numbered in a different order on each drawing, so a sample's draws differ between them, and 30 samples leave the sigma uncertain by about 13%. The cause has not been found. The binding 2.5 mV row holds, and the 1.5 mV stretch row, met on the first drawing, is missed. No attempt is recorded yet.
 
 ## Thresholds with mismatch above their windows at ss_cold
 On the extraction the high range with mismatch reached 24.75 mV at ss_cold sample 2 (CI run on commit 9f9fc63), and after the wider PMOS equalizer the low range reached 12.52 mV there as well (CI run on commit e7332cc), against 24 and 12.5 mV. The mismatch-free trips ran from 18.51 to 23.69 mV (high) and 9.18 to 11.63 mV (low), so the range sat about 1.1 mV above the middle of the window: the extraction adds the dynamic share at ss_cold that the schematic, on which the reference was centred, does not have. The reference went from 48 to 51 fingers, which centres the extracted range; `signoff sim` of the threshold bench at ss_cold and ff_hot then gave 17.45 to 22.41 mV (high) and 8.65 to 10.99 mV (low) without mismatch, and at most 23.42 and 11.97 mV with it.
