@@ -85,6 +85,7 @@ XHB2 GB2 DUMP_B2_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; cascode off while dumpe
 * XA is pulled up from SB, so it only rises once SB sits a PMOS threshold above SA, whatever the common mode.
 XPOA XA SA SB VDD sg13_lv_pmos w=1u l=0.13u ; fires on the differential
 XNOA XA SA VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak hold-down at static level
+XRA XA EQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; clears XA in precharge, else XPOA passes its charge into SB
 XPYA YA XA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; buffer
 XNYA YA XA VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; buffer
 XPZA DOUT YA VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 20 fF and its wiring
@@ -92,6 +93,7 @@ XNZA DOUT YA VSS VSS sg13_lv_nmos w=1.2u l=0.13u ; drives 20 fF and its wiring
 
 XPOB XB SB SA VDD sg13_lv_pmos w=1u l=0.13u ; fires on the differential
 XNOB XB SB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak hold-down at static level
+XRB XB EQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; clears XB in precharge, else XPOB passes its charge into SA
 XPYB YB XB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; buffer
 XNYB YB XB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; buffer
 XPZB DOUTB YB VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 20 fF and its wiring

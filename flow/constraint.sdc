@@ -44,9 +44,9 @@ set outside [at_mean_arrival clk]
 # to PRE_N plus the macro's PRE_N to DOUT reset.
 #
 # sae_to_dout is the read bench's worst over tt, ss_cold, ff_hot and ss at 1.08 V and 85 C, on the
-# extraction of rm_sa as drawn by layout/rm_sa.py. The last gives it: 3.31 ns from `signoff sim
+# extraction of rm_sa as drawn by layout/rm_sa.py. The last gives it: 3.27 ns from `signoff sim
 # signoff/rhombus_mark.toml read --corner ss_cold --at vdd=1.08 --at temp=85`, where ss_cold itself
-# gives 3.02 ns. The read bench prints it at the three CI corners as read.sae_to_dout_ns.
+# gives about 3.0 ns. The read bench prints it at the three CI corners as read.sae_to_dout_ns.
 set sae_budget 0.5
 set sae_to_dout 3.32
 set pre_n_to_dout_reset 0.2

@@ -47,6 +47,7 @@ PLACE = {
     "XNOA": (None, {"nl_hi": [-2]}),
     "XNYA": (None, {"nl_hi": [-3]}),
     "XNZA": (None, {"nl_hi": [-4]}),
+    "XRA": (None, {"nl_lo": [-5]}),
     "XNEG": (None, {"n_eg": [0]}),
     "XPEQ": (None, {"ca_lo": [0]}),
     "XSSA": (None, {"ca_lo": [-1, -2]}),
@@ -147,21 +148,21 @@ ROUTES = {
              ("cas_hi", 0), ("cas_hi", 3), ("cas_hi", 9), ("tap_vdd_units", 0), ("tap_vdd_units", 3),
              ("tap_vdd_units", 7), ("ca_lo", 0), ("ca_lo", 6), ("ca_lo", 10),
              ("load_lo", 0), ("load_lo", 6), ("load_lo", 12), ("load_lo", 14), ("load_lo", 16),
-             ("load_hi", 0), ("load_hi", 5), ("load_hi", 11), ("tap_vdd_mid", 0), ("tap_vdd_mid", 4),
+             ("load_hi", 0), ("load_hi", 6), ("load_hi", 12), ("tap_vdd_mid", 0), ("tap_vdd_mid", 4),
              ("tap_vdd_mid", 8), ("cs_hi", 0), ("tap_vdd_upper", 0), ("ms_2", 0), ("ms_3", 0), ("ms_4", 0),
-             ("tap_vdd_top", 0)], [-44, (-14, "ma1", "tap_vdd_units"), (14, "ma1", "tap_vdd_units"), 44]),
+             ("load_hi", 4), ("cs_hi", 3), ("tap_vdd_upper", 4), ("tap_vdd_top", 0)], [-44, (-14, "ma1", "tap_vdd_units"), (14, "ma1", "tap_vdd_units"), 44]),
     "VSS": ([("n_dump", 0), ("n_dump", 4), ("tap_vss_mid", 0), ("tap_vss_mid", 6), ("tap_vss_mid", 9),
              ("nl_lo", 0), ("nl_lo", 4), ("nl_lo", 8), ("nl_hi", 0), ("nl_hi", 3), ("nl_hi", 9),
              ("n_eg", 0), ("n_eg", 5), ("n_eg", 11), ("load_hi", 1), ("tap_vdd_mid", 1)], [-43, 43]),
 
     # biases, up the far sides past the latch rows
     "VPB": ([("ma2", 0), ("ma1", 4), ("ms_1", 0), ("ms_2", 5), ("ms_3", 5), ("ms_4", 5)], [-38, 38]),
-    "VPC": ([("n_dump", 2), ("tap_vss_mid", 3), ("cs_lo", 0), ("cs_hi", 5)], [-37, 37]),
+    "VPC": ([("n_dump", 2), ("tap_vss_mid", 3), ("cs_lo", 0), ("cs_hi", 6)], [-37, 37]),
 
     # latch nodes, an empty track from each other and from the supply tracks that enclose them
     # Where both cross the axis they take whole tracks of their own, else one track split at the axis.
     **pair("SA", "SB", [("cas_hi", 5, 7), ("tap_vdd_units", 5), ("nl_lo", 6), ("nl_hi", 5, 7), ("n_eg", 7, 9),
-                        ("ca_lo", 8), ("load_lo", 8, 10), ("load_hi", 7, 9), ("tap_vdd_mid", 6)], [-2]),
+                        ("ca_lo", 8), ("load_lo", 8, 10), ("load_hi", 8, 10), ("tap_vdd_mid", 6)], [-2]),
 
     # injection units: mirror drains, cascode sources, dump nodes and cascode gates
     # Each crosses the axis once, between the two rows of its cross-quad, on a track of its own.
@@ -186,13 +187,13 @@ ROUTES = {
     "EQ": ([("nl_lo", 3), ("nl_hi", 10), ("n_eg", 12)], [0]),
     "EQ_N": ([("ca_lo", 2)], []),
     "LAT": ([("nl_lo", 1), ("ca_lo", 1)], [-22, 22]),
-    "LAT_N": ([("nl_lo", 2), ("load_lo", 17), ("load_hi", 13)], [-25, 25]),
+    "LAT_N": ([("nl_lo", 2), ("load_lo", 17), ("load_hi", 14)], [-25, 25]),
     "TAIL": ([("nl_hi", 1), ("n_eg", 1)], [-3, 3]),
     "HEAD": ([("load_hi", 2), ("tap_vdd_mid", 2)], [-4, 4]),
 
     # load gates and outputs
     # XPDA's gate and XPGB's drain meet in x, so GA and GB each take a second track in load_lo
-    **pair("GA", "GB", [("nl_hi", 2), ("tap_vss_high", 0, 1), ("load_lo", 5), ("load_lo", 13, 15), ("load_hi", 12)],
+    **pair("GA", "GB", [("nl_hi", 2), ("tap_vss_high", 0, 1), ("load_lo", 5), ("load_lo", 13, 15), ("load_hi", 13)],
            [-10]),
     **pair("XA", "XB", [("nl_hi", 11), ("n_eg", 2), ("ca_lo", 3), ("load_lo", 1)], [-13]),
     # XA and YA swing against each other, so their tracks keep an empty one between them
@@ -200,9 +201,12 @@ ROUTES = {
     **pair("DOUT", "DOUTB", [("n_eg", 2), ("load_lo", 1)], [-19]),
 
     # shunt sources
-    **pair("USA", "USB", [("load_lo", 4), ("load_hi", 3, 4), ("tap_vdd_mid", 3), ("cs_hi", 3, 4),
-                          ("tap_vdd_upper", 3, 4)], [-34]),
-    **pair("MSA", "MSB", [("cs_hi", 1, 2), ("tap_vdd_upper", 1, 2), ("ms_2", 1, 2), ("ms_3", 1, 2), ("ms_4", 1, 2),
+    # USA and USB follow SA and SB through the latch and meet them again in precharge, so where they
+    # cross the axis a VDD track lies between them, and in the shunt channels each has its own
+    # side's MS node beyond it, so that both see the same neighbours.
+    **pair("USA", "USB", [("load_lo", 4), ("load_hi", 3, 5), ("tap_vdd_mid", 3), ("cs_hi", 2, 4),
+                          ("tap_vdd_upper", 3, 5)], [-34]),
+    **pair("MSA", "MSB", [("cs_hi", 1, 5), ("tap_vdd_upper", 1, 2), ("ms_2", 1, 2), ("ms_3", 1, 2), ("ms_4", 1, 2),
                           ("tap_vdd_top", 1, 2)], [-40]),
     **pair("MSA1", "MSB1", [("ms_2", 3, 4), ("ms_3", 3, 4), ("ms_4", 3, 4), ("tap_vdd_top", 3, 4)], [-41]),
 }

@@ -49,7 +49,7 @@ DEFECT is raised when fewer cells are marked than pass_min, when more are marked
 
 ## Timing
 
-A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller samples DOUT on the clock edge that ends the latch phase. At ss, 1.08 V, -20 C, DOUT is valid 3.72 ns after SAE, and the controller's flow constrains that loop with this figure (see Layout and flow).
+A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller raises SAE on the clock edge that starts the latch phase and samples DOUT on the edge that ends it, so clock to SAE, SAE to DOUT and a 0.5 ns margin must fit in the 5 ns phase. The flow holds clock to SAE within 0.5 ns, and SAE to DOUT takes at most 3.31 ns, at ss, 1.08 V, 85 C on the extracted amplifier. The read bench raises SAE 0.5 ns after the phase edge, so its read cycle counts both (see Layout and flow).
 
 P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with the macro in precharge and a row on, before PRE_N rises for a read. A source that has just been switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate to VPC, and a column that has just been selected starts with its amplifier nodes far from their level. rm_ctrl therefore reads a column in three passes (p threshold, n threshold, no threshold) and waits 40 cycles in precharge, with the new column, row 0 and the new select, before each pass. After start it first waits 64 cycles for VG to charge its bypass capacitor. An enrolment and read-back of 256 cells takes about 5,000 clock cycles (25 us at 200 MHz): 16 columns of three passes of 16 reads at 4 cycles a read, and a 40-cycle wait before each pass.
 
@@ -111,7 +111,7 @@ The model bench takes every term from decks of the same corner and sample:
 
 In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.91 to 1.02 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.02 mV at ss, 1.08 V, 85 C, lies above the 1 mV of the noise row at a point that row's corners do not visit, and it is listed as open.
 
-The model's t is compared with trip searches of the same run relative to their no-threshold trip. The high range misses that 1 mV row: the trip lies 5 to 9% above every DC threshold, as the static_threshold rows show for the mismatch-free amplifier.
+The model's t is compared with trip searches of the same run relative to their no-threshold trip. Since the amplifier was redrawn with its injection units away from the clocked nets, the trip lies within a few hundredths of a millivolt of the static balance, and the model's DC terms follow it on both ranges (see the results).
 
 ![model curves](model_threshold.png)
 
@@ -129,4 +129,4 @@ The threshold curves and the offset histogram come from that run. The model curv
 
 ## Layout and flow
 
-rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). rm_ctrl goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`, sg13g2_stdcell) at 200 MHz into a die of 237 by 237 um with 770 cells, and is timed at the slow and fast corners with a 5% derate. The SAE to DOUT loop is constrained with the 3.72 ns of the read bench at ss_cold: the clock to SAE path gets 0.7 ns and DOUT arrives 4.42 ns after the clock, so it is captured only once valid. The flow's own `make lvs` fails as installed and is not run.
+rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form and the SA and SB halves mirror images. The injection units (mirrors, steering switches, cascodes and their gate switches) sit in a region of their own below a substrate tap row, and every clocked net (HEAD, TAIL, LAT, LAT_N, EQ, EQ_N) stays above it, because a clocked net beside a unit's cascode source kicks charge into SA or SB as the latch decides. Every route is written out in the script as tracks and columns of its net. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). rm_ctrl goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`, sg13g2_stdcell) at 200 MHz into a die of 237 by 237 um with 770 cells, and is timed at the slow and fast corners with a 5% derate. The SAE to DOUT loop is constrained with the read bench's worst SAE to DOUT, 3.32 ns (3.31 ns at ss, 1.08 V, 85 C): the clock to SAE path gets 0.5 ns and DOUT arrives 3.82 ns after the clock, so it is captured only once valid. The project row read_sae_to_dout holds the read bench to that figure at the CI corners. The flow's own `make lvs` fails as installed and is not run.
