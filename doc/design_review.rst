@@ -392,11 +392,10 @@ failure notes give the figures of each attempt.
      - Common mode: the 4 um NMOS equalizer dropped the common mode by 19 mV as it
        turned off; the PMOS equalizer is now 10 um, which cancels that charge, and
        the row gives 3.1 to 39.2 mV (CI on commit 38a41ec). Static threshold:
-       *open*; at ss_cold the NMOS latch is below threshold at SAE and the injected
-       side gains while the PMOS head takes over. Three attempts are recorded for
-       each (failure notes).
-     - ``read_common_mode``, ``static_threshold_low`` and ``static_threshold_high``
-       rows; ``signoff/pending`` for the last two.
+       three attempts on the latch failed (failure notes), and the redraw of RV-1
+       closed it.
+     - ``read_common_mode`` (5.5 to 42.1 mV), ``static_threshold_low`` and
+       ``static_threshold_high`` rows (CI on commit 4aeb0af).
    * - EX-7
      - The mismatch samples at ss_cold put the high range at 24.75 mV and then the
        low range at 12.52 mV, above their windows, since the reference had been
@@ -426,9 +425,10 @@ built.
      - The model's threshold from DC terms lies 1.0 mV (tt) to 2.0 mV (ss_cold) below
        the extracted high-range trip, against 1 mV.
      - serious
-     - *open*. The static balance of a held evaluate, the best a DC threshold can reach,
-       misses the trip by as much (EX-6). Three attempts are recorded (failure notes).
-     - ``model_threshold_high``; ``signoff/pending``.
+     - The static balance of a held evaluate, the best a DC threshold can reach, missed
+       the trip by as much (EX-6), after three attempts on the model. Closed by the redraw
+       (RV-1), which made the trip static.
+     - ``model_threshold_high``: 0.02 to 0.40 mV (CI on commit 4aeb0af).
    * - MC-2
      - The model's noise deck at ss, 1.08 V, 85 C, a point no noise row visits, reads
        1.01 to 1.02 mV at the decision on the extraction, against 1 mV.
@@ -450,3 +450,167 @@ built.
      - The fault ``short_replica_strings`` is caught by ``marked_high`` (0.317 to 0.395
        against 0.40), CI on commit 052d491.
 
+
+Review of the drawn amplifier and the model
+-------------------------------------------
+
+The landed macro was read as at a design review: the amplifier's schematic and its
+extraction, the benches, the pending list and a clean-clone CI run. The threshold
+deck of the CI run folder at ss_cold, -20 C, was rerun with groups of extracted
+capacitors deleted, and the threshold, read and column benches were run at nine
+crossings on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - RV-1
+     - On the first drawing the transient trip at ss_cold, -20 C, lay 1.93 mV (high
+       range) and 0.74 mV (low range) from the static balance, against 0.035 and
+       0.012 mV with the 42 couplings between the clocked nets and the injection
+       units' inner nets deleted. HEAD kicked the cascode sources at SAE.
+     - serious
+     - rm_sa redrawn with the injection units in a region of their own, below a
+       substrate tap row, and every clocked net above it. The couplings between the
+       two groups went from 13.9 fF to 0.001 fF, HEAD to the cascode sources
+       from 6.6 fF to 0.000 fF, and the A to B cascode gates from 92.1 fF to
+       1.50 fF (``make extraction``).
+     - ``static_threshold_low`` (0.012 to 0.059 mV) and ``static_threshold_high``
+       (0.012 to 0.082 mV) at every corner and temperature, ``model_threshold_high``
+       (0.02 to 0.40 mV), CI on commit 4aeb0af.
+   * - RV-1a
+     - On the new drawing the read history at ss_cold was 1.96 mV against 0.25 mV. A
+       latched 1 left XA high, and XPOA passed that charge into SB in the next read.
+       USA and USB ran on adjacent tracks (10.9 fF) with unequal neighbours.
+     - serious
+     - XRA and XRB clear XA and XB in precharge. USA and USB have a VDD track between
+       them where they cross the axis, and the order of the shunt channel's tracks was
+       chosen so that the two sides' residues cancel (1.96, 0.51, 0.39, 0.35, then
+       0.078 mV at ss_cold).
+     - ``read_history``: 0.117, 0.078 and 0.039 mV at tt, ss_cold and ff_hot
+       (``signoff sim ... history`` on commit 972648c); no complete CI run on it yet.
+   * - RV-1b
+     - The new drawing decided 0.6 ns later (4.58 ns at ss, 1.08 V, 85 C), from the SA
+       to SB coupling and the output nodes' wiring.
+     - serious
+     - PMOS latch pair 6/0.3 um instead of 4/0.5 um, which also widened the offset
+       (1.92 to 2.02 mV, stretch row missed).
+     - ``read_sae_to_dout`` 1.57 to 3.02 ns and ``read_cycle`` 17.57 to 19.02 ns (CI on
+       commit 4aeb0af); 3.27 ns at ss, 1.08 V, 85 C (``signoff sim`` on 972648c).
+   * - RV-2
+     - The comment above the balance rows said that the trips stay within 0.1 mV of
+       the balance points, which was false on the extraction.
+     - moderate
+     - The comment now says what the rows hold.
+     - Reading of ``signoff/rhombus_mark.toml``.
+   * - RV-3
+     - The port tables gave P_TH, N_TH as one column, which read backwards against
+       rm_sactl.
+     - moderate
+     - One row a pin. P_TH = 1 with N_TH = 0 selects the p threshold, as rm_sactl
+       decodes it.
+     - Reading of the README and the datasheet against ``cells/rm_sactl.spice``.
+   * - RV-4
+     - The rm_colsw comment said that its devices sit in saturation. They are in
+       triode (0.10 to 0.11 V across them).
+     - moderate
+     - The comment says what the switch does. No change to the circuit, since the
+       threshold is static with it on the schematic and on the new drawing.
+     - Reading; ``read_history`` and the threshold rows.
+   * - RV-5
+     - signoff's spec/table.md and spec/values.csv label every row "schematic" while
+       the run folders simulate the extraction of rm_sa.
+     - moderate, tool
+     - A pending row whose reason starts with 'tool:'. ``layout/extraction.py --runs``
+       checks that every run folder's cells.spice holds the extraction.
+     - ``make extraction``. The CI run on commit 4aeb0af stopped at read_history before
+       it, and ``layout/extraction.py --runs`` on that run's folder found 139 run folders
+       on the extraction and 3 that simulate no block.
+   * - RV-6
+     - The crossings have been run on the schematics only, and the read history at
+       ss, 1.08 V, -20 C, bcs, and the noise at ss, 1.08 V, 85 C have no attempt.
+     - serious
+     - *open*. The crossings are to be run again on the extraction.
+     - ``signoff/pending`` (crossings_extracted, crossings_history, crossings_noise).
+   * - RV-7
+     - A controller whose power-up warm-up is one cycle short passes tb_rm_ctrl.
+     - moderate
+     - *open*, the same case as MC-3.
+     - ``signoff/pending`` (logic_warmup).
+   * - RV-8
+     - The high-range threshold spreads about 1.9 mV sigma over the bias blocks'
+       mismatch, mostly from the replica and the VG strings, and fixed-seed samples
+       leave their windows at ss and ff, 1.08 V, 85 C on the extraction.
+     - serious
+     - *open*. Larger replica and VG arrays, the split measured and the threshold
+       centred are the next piece of work. The dynamic share is gone (RV-1).
+     - ``threshold_mismatch_*`` rows at the CI corners: 8.96 to 10.80 (low) and 17.74 to 21.72 mV
+       (high), CI on commit 4aeb0af.
+   * - RV-9
+     - layout/rm_sa.py (1027 lines) routed every net with its own channel router.
+     - serious
+     - The script (719 lines) places the pieces by slot as before and lists
+       each net's Metal2 tracks and Metal3 columns as data. Stubs drop straight to
+       their net's track. It stops on two nets on one track, a stub from below
+       meeting one from above, or A and B routes that are no mirror images.
+     - Reading of ``layout/rm_sa.py``; ``signoff run signoff/rm_sa.toml`` SIGNOFF PASS.
+
+Review of the repair plan
+-------------------------
+
+One reviewer read the plan for the redraw and the bias work against the
+specification, the netlists, the benches and the flow's constraints, by arithmetic on
+the recorded figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R8-1
+     - Once static, the mismatch-free high range is the static balance (16.95 to
+       20.82 mV), which leaves too little room for a 3-sigma spread of t.
+     - serious
+     - *open*, with RV-8: the reference centred and the spread of t cut.
+     - ``balance_*`` and ``threshold_*`` rows: 16.95 to 20.82 mV (high range, CI on
+       commit 4aeb0af).
+   * - R8-2
+     - A larger read replica alone can't reach that sigma. The VG strings and the
+       unit mirrors weigh as much.
+     - serious
+     - *open*, with RV-8.
+     - ``signoff/pending`` once the split is measured.
+   * - R8-3
+     - The threshold mismatch rows run at each corner's own temperature, mid-window.
+     - serious
+     - *open*, with RV-8: the nine runs to move to tt at 27 C, ss_cold at 85 C and
+       ff_hot at -20 C.
+     - ``threshold_mismatch_*`` rows.
+   * - R8-4
+     - The flow's constraint took SAE to DOUT at ss_cold (3.72 ns) after a 0.7 ns
+       allowance for clock to SAE. At ss, 1.08 V, 85 C on the extraction SAE to DOUT
+       was 4.19 ns, and the read bench raised SAE exactly at the phase edge.
+     - serious
+     - rm_sactl's LAT and LAT_N drivers are stronger, the clock to SAE budget is
+       0.5 ns (the flow's own arrival is 0.43 ns at its slow corner), and the
+       read bench raises SAE 0.5 ns after the phase edge. The constraint takes SAE
+       to DOUT from the read bench at ss, 1.08 V, 85 C, 3.31 ns, so 0.5 + 3.31 +
+       0.5 ns fit in the 5 ns phase.
+     - ``read_cycle`` 17.57 to 19.02 ns and the flow's setup slack 0.070 ns (CI on commit
+       4aeb0af); the read bench at ss, 1.08 V, 85 C outside CI.
+   * - R8-5
+     - The planted fault short_replica_strings no longer applies once the replica
+       grows, and one shorted device of N moves t by N/(N-1) only.
+     - serious
+     - *open*, with RV-8: the fault goes with the new replica as the same defect at
+       the same size.
+     - ``short_replica_strings`` in CI, caught by ``marked_high``.

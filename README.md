@@ -12,64 +12,74 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
  rm_ctrl (SystemVerilog): 16 by 16 cells, settling wait, enrolment, read-back, mask and value pins, DEFECT
 ```
 
-The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off largely cancels, and the common mode starts evaluate within 39.2 mV of its held level (see the results). The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the schematic the transient trip lies within 0.1 mV of the balance point of a held evaluate; on the drawn amplifier it lies within 0.62 mV at ff_hot and 0.95 mV at tt, and up to 1.93 mV above it at ss_cold (see the results).
+The threshold is static. Precharge runs the amplifier in its evaluate configuration with SA and SB shorted, so evaluate starts at its own operating point. The equalizer's PMOS half is 2.5 times as wide as its NMOS half, so that the charge each puts on SA and SB as it turns off largely cancels, and the common mode starts evaluate within 39.2 mV of its held level (see the results). The sources are steered by P_TH, N_TH and RANGE for the whole read, and the steering pair sits between each mirror and its cascode, so every cascode stays on SA or SB in every mode and both nodes carry the same capacitance. A source that is off has its cascode gate at VDD. The row and the column switch stay on through the latch, so the cell current and the injected current leave the latch nodes together at the next precharge. On the drawn amplifier the transient trip lies within 0.082 mV of the balance point of a held evaluate at every corner and temperature (see the results).
 
 A source that is switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate down to VPC, far longer than one precharge. The controller rm_ctrl steps a 16 by 16 array of columns: it reads every cell of a column with the p threshold, then with the n threshold (writing the mask and value bits to the NVM pins), then once more with no threshold, and holds each new select and each new column for 40 clock cycles (200 ns) in precharge, row 0 on, before the first read of its pass. When the array is done it raises DEFECT if fewer cells are marked than pass_min, more than pass_max, or every marked value is the same. The datasheet, `doc/datasheet.md`, gives its ports and timing.
 
 The main figure, the error rate of marked cells read at -20 and 85 C after an enrolment at 27 C, comes from the real-number model in `model/rm_model.sv`. The model bench, `bench/model.py`, runs its own decks on the extracted column at each corner and sample (offset, noise, the DC terms of the threshold, the trips it is compared with, and the temperature shift of 300 cells), then runs the model's equations over 4e6 cells on the high range and 1e6 on the low range in Icarus.
 
-The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair common-centroid and the SA and SB halves mirror images, and every rm_sa row is simulated on its C-only extraction by Magic. The other blocks are simulated from their SPICE netlists, with estimated wire loads for the wiring outside rm_sa.
+The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair common-centroid and the SA and SB halves mirror images, and every rm_sa row is simulated on its C-only extraction by Magic. The other blocks are simulated from their SPICE netlists, with estimated wire loads for the wiring outside rm_sa. The injection units (mirrors, steering switches, cascodes and their gate switches) sit in a region of their own below a substrate tap row, and every clocked net stays above it: on the first drawing HEAD kicked the cascode sources at SAE, and an injecting unit passed that charge into SA or SB as the latch decided, which put the high-range trip 1.93 mV above the static balance at ss_cold. The script places the pieces by slot and lists every net's Metal2 tracks and Metal3 columns as data, and `make extraction` prints the couplings that matter from the extraction and fails above its bounds:
+
+| coupling on the extraction | first drawing | this drawing |
+|---|---|---|
+| clocked nets (HEAD, TAIL, LAT, LAT_N, EQ, EQ_N) to the injection units' inner nets | 13.88 fF | 0.001 fF (bound 0.5 fF) |
+| HEAD to the cascode sources | 6.62 fF | 0.000 fF (bound 0.1 fF) |
+| A side's cascode gates to the B side's | 92.09 fF | 1.50 fF |
+| each cascode-gate net in all | 68.9 to 75.7 fF | 15.6 to 17.3 fF |
+| SA, SB in all | 32.79, 32.78 fF | 42.06, 42.10 fF |
+
+The first drawing's figures come from `signoff run signoff/rm_sa.toml` and `python3 layout/extraction.py --couplings` on commit 5266534, this drawing's from the same on commit 4aeb0af. The longer latch-node wiring slowed the decision, so the PMOS latch pair is now 6/0.3 um instead of 4/0.5 um. XA and XB are cleared in precharge, and USA and USB run apart, so that a latched answer leaves no charge for the next read.
 
 ![rm_sa layout](doc/rm_sa_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 052d491, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every transistor row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below). Model rows come from the model bench, whose terms come from decks on the same extracted column at the same corner and sample. RTL and flow rows come from the controller in Icarus and through the stock flow. Where a row has a range, the worst value is given.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 4aeb0af, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every transistor row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below). Model rows come from the model bench, whose terms come from decks on the same extracted column at the same corner and sample. RTL and flow rows come from the controller in Icarus and through the stock flow. Where a row has a range, the worst value is given. That run ended SIGNOFF FAIL on read_history (1.96 mV at ss_cold). Commit 972648c mended it (XA and XB cleared in precharge, USA and USB apart), and its read_history and read figures below come from `signoff sim signoff/rhombus_mark.toml history` and `read` on that commit. No complete CI run has finished on 972648c.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
 | marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
-| marked cells of 16, high range | 1 to 15 | 5 to 9 | every corner | extracted |
-| minority of ones and zeros in read-back | at least 1 | 6 to 7 | every corner | extracted |
-| marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error; 95% bound at most 1.6e-6) | 2 samples a corner | model |
-| marked fraction, high range | at least 0.40 | 0.457 to 0.563 | lowest at ss_cold | model |
-| marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error; 95% bound at most 4.2e-6) | 2 samples a corner | model |
-| model threshold against the extracted trip, low range, worse side | 1 mV | 0.21 to 0.82 mV | worst at ss_cold | model and extracted |
-| the same, high range | 1 mV | 0.63 to 1.99 mV | **missed** at tt (1.01 to 1.05 mV) and ss_cold (1.80 to 1.99 mV) | model and extracted |
+| marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | extracted |
+| minority of ones and zeros in read-back | at least 1 | 6 to 8 | every corner | extracted |
+| marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error) | 2 samples a corner | model |
+| marked fraction, high range | at least 0.40 | 0.458 to 0.559 | lowest at ss_cold | model |
+| marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error) | 2 samples a corner | model |
+| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.21 mV | worst at ss_cold | model and extracted |
+| the same, high range | 1 mV | 0.02 to 0.40 mV | worst at ss_cold | model and extracted |
 | model's marked fraction against 2Q(t/sigma), 10 and 20 mV | 2% | 1.11% | 1e6 and 4e6 cells | model |
 | model's error rate with 5 mV noise against integration | 20% | 1.44% | both ranges | model |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.20 to 1.33 mV | worst at ss_cold; stretch met at every corner | extracted |
-| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.65 to 10.99 mV | every corner at -20, 27, 85 C | extracted |
-| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 17.45 to 22.41 mV | every corner at -20, 27, 85 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.70 to 0.91 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers | 20 ns | 17.54 to 19.22 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 28.8 uA | tt | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.92 to 2.02 mV | worst at ff_hot; stretch **missed** at every corner | extracted |
+| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.46 to 10.41 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 16.96 to 20.79 mV | lowest at ff_hot, -20 C | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.98 mV | worst at ff_hot | extracted |
+| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 19.02 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 29.5 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
-| setup slack, slow and fast corners, 5% derate | at least 0 | 0.234 ns | slow, DOUT input | flow |
-| hold slack | at least 0 | 0.109 ns | fast | flow |
+| setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
+| hold slack | at least 0 | 0.103 ns | fast | flow |
 | routing and antenna violations | 0 | 0 | | flow |
-| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 9.05 to 11.97 mV | 3 samples a corner | extracted |
-| the same, high range | 16 to 24 mV | 18.64 to 23.42 mV | 3 samples a corner | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.96 to 10.80 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 17.74 to 21.72 mV | 3 samples a corner | extracted |
 | static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
 | the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
-| common mode at the start of evaluate against its held level | 50 mV | 3.1 to 39.2 mV | worst at ff_hot | extracted |
-| common mode at the start of the first read after the settling wait | 50 mV | 7.8 to 17.1 mV | worst at ss_cold | extracted |
-| transient trip against the static balance, low range | 0.5 mV | 0.20 to 0.74 mV | **missed** at ss_cold (0.57 to 0.74 mV) | extracted |
-| transient trip against the static balance, high range | 1 mV | 0.53 to 1.93 mV | **missed** at ss_cold (1.58 to 1.93 mV); 0.95 mV at tt | extracted |
-| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 103.0 to 110.5% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 | 0.25 mV | 0 to 0.16 mV | worst at ss_cold | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 5.5 to 42.1 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 0.6 to 7.1 mV | worst at ss_cold | extracted |
+| transient trip against the static balance, low range | 0.5 mV | 0.012 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
+| transient trip against the static balance, high range | 1 mV | 0.012 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
+| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
+| trip after a latched 1 against a latched 0 (commit 972648c, `signoff sim`) | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
 | read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
-| SAE to DOUT, read bench, taken by the flow's constraint | | 2.04 ns (ff_hot), 2.49 ns (tt), 3.72 ns (ss_cold) | each corner | extracted |
-| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
+| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.57 to 3.02 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`) | extracted |
+| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes, commit 972648c | drawn |
 
-The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The marked-cell error rates are point estimates: no marked cell read back wrong in about 2e6 marked cells (high range) or 7e5 (low range) at either read temperature, in any of the six runs. With 5 mV of read noise, as in the paper's Table 2, the same model gives 2.41e-4 and 8.59e-3 (model_check). The rows marked missed are listed in `signoff/pending`, which CI prints, and the failure notes in `doc/failures.md` give each attempt. The four planted faults are caught: `crossed_steering` (rm_sactl) by balance_low_p, `short_replica_strings` (rm_bias) by marked_high, `slipped_interleave` (layout) by the own rule script, and `defect_off_by_one` (rm_ctrl) by logic_bench.
+The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The marked-cell error rates are point estimates: no marked cell read back wrong at either read temperature in any of the six runs. With 5 mV of read noise, as in the paper's Table 2, the same model gives 2.41e-4 and 8.59e-3 (model_check). The controller raises SAE on the clock edge that starts the latch phase: the flow holds clock to SAE within 0.5 ns (0.43 ns at its slow corner), the read bench raises SAE that late, and with SAE to DOUT at most 3.27 ns DOUT is valid 0.73 ns before the sampling edge, against 0.5 ns. The planted faults `crossed_steering` (rm_sactl), `short_replica_strings` (rm_bias) and `defect_off_by_one` (rm_ctrl) were caught in that run, and `slipped_interleave` (layout) by the own rule script in `signoff run signoff/rm_sa.toml` on commit 972648c. Rows missed or not built are listed in `signoff/pending`, which CI prints, and the failure notes in `doc/failures.md` give each attempt.
 
-The run above ends SIGNOFF OPEN: everything that failed is on the pending list, and nothing is signed off until the last line reads SIGNOFF PASS. signoff/rm_sa.toml ends SIGNOFF PASS. A release (`signoff run --release`) can't be cut: only a row with three recorded attempts may stand at a release, and it needs their records as out_of_reach on the locked side. model_threshold_high, static_threshold_low and static_threshold_high have three attempts each in the failure notes, and no locked row carries out_of_reach yet. The crossings rows and logic_warmup have none.
+Nothing is signed off until the last line reads SIGNOFF PASS. A release (`signoff run --release`) can't be cut: the pending list holds rows with no recorded attempt yet (the offset's stretch row, the CI budget, the crossings and logic_warmup).
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa. The model bench, which runs its noise deck at -20, 27 and 85 C at each corner's process and supply, reads 1.01 to 1.02 mV at the decision at ss, 1.08 V, 85 C on the extraction, against 1 mV, and that case is listed too.
+The crossings below ran on the schematics of the first drawing and have not been run since the redraw. `make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa. The model bench, which runs its noise deck at -20, 27 and 85 C at each corner's process and supply, reads 1.01 to 1.02 mV at the decision at ss, 1.08 V, 85 C on the extraction, against 1 mV, and that case is listed too.
 
 ## Ports
 
@@ -86,7 +96,7 @@ The run above ends SIGNOFF OPEN: everything that failed is on the pending list, 
 | RANGE | input | 0 selects 10 mV, 1 selects 20 mV |
 | DOUT | output | 1 when the cell's MA conducts more than MB, valid from the latch phase until PRE_N falls |
 
-A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller samples DOUT on the clock edge that ends the latch phase. P_TH, N_TH, RANGE and the column select must be steady, with the macro in precharge and a row on, for at least 200 ns before PRE_N rises for a read; rm_ctrl keeps this by changing them only between passes. The controller's own ports are in the datasheet.
+A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller raises SAE at most 0.5 ns after the clock edge that starts the latch phase and samples DOUT on the edge that ends it. P_TH, N_TH, RANGE and the column select must be steady, with the macro in precharge and a row on, for at least 200 ns before PRE_N rises for a read; rm_ctrl keeps this by changing them only between passes. The controller's own ports are in the datasheet.
 
 ## Use
 
@@ -94,7 +104,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
 make demo    # draws rm_sa, then enrols and reads back two fixed-seed columns at typical and prints each cell's p and n reads, mask, value and read-back, about 6 minutes
-make test    # the project's own tests, the controller's bench, the own rule script and the kit's KLayout LVS on rm_sa, then signoff run on each configuration
+make test    # the project's own tests, the controller's bench, the own rule script and the kit's KLayout LVS on rm_sa, signoff run on each configuration, then the extraction's couplings
 ```
 
 `.ci/run` installs the Python packages of `requirements.txt`, checks that the tools below are on the PATH, and calls `make test`.
@@ -106,7 +116,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and rm_column.spice, which joins them with estimated wire loads outside the drawn amplifier |
-| layout/ | the drawing script of rm_sa, the own rule script, the kit LVS wrapper and the layout plot |
+| layout/ | the drawing script of rm_sa, the own rule script, the extraction's couplings and run-folder check, the kit LVS wrapper and the layout plot |
 | bench/ | ngspice decks of the benches, their shared includes, the column's d_cosim wrapper and its record parser, the model bench and its temperature-shift deck, the demo, the datasheet plots, and the crossings configuration and script |
 | logic/ | rm_ctrl, its self-checking Icarus bench around the model, its reset test and the bench script |
 | model/ | the real-number model, its runner, its numerical integration and model_check |
@@ -117,7 +127,9 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 052d491, with an empty HOME, took 1508 s (25.1 minutes) on 8 cores, against a budget of 30 minutes (1800 s). The spec check of signoff/rhombus_mark.toml took 1212 s and its four planted faults 260 s; everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS and signoff run of rm_sa) about 40 s. The first run with the model (commit c3a79de) took 1902 s, over the budget, and the next (1dbd3d9) 1720 s; the failure notes say what changed. The last run, on commit b5adb65 (which only joins the model's three runners into one), took 1689 s with the same figures (spec 1349 s, faults 297 s), so runs of the same work vary by about 12% here and the margin to the budget is about 110 s. signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are.
+`.ci/run` on a clean clone of commit 4aeb0af, with an empty HOME, took 2995 s on 8 cores, against a budget of 30 minutes (1800 s), and ended at the failing read_history row before the rm_sa configuration and `make extraction`. Its spec check of signoff/rhombus_mark.toml took 2444 s, against 1212 to 1349 s on the first drawing, and the offset bench's runs alone spanned about 1080 s of wall time. The cause has not been found, and the miss is listed in `signoff/pending` (ci_budget). The budget and the table below come from the last runs on the first drawing.
+
+`.ci/run` on a clean clone of commit 052d491 took 1508 s (25.1 minutes). The spec check of signoff/rhombus_mark.toml took 1212 s and its four planted faults 260 s; everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS and signoff run of rm_sa) about 40 s. The run on commit b5adb65 took 1689 s with the same figures (spec 1349 s, faults 297 s), so runs of the same work vary by about 12% here. signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are.
 
 The table gives the run on 052d491. Wall spans are taken from the run's own files and overlap. The seconds add each run's wall time; the model bench runs up to five ngspice processes at once, each on one thread, so its seconds count its wall time and not its cores.
 

@@ -55,44 +55,44 @@ P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 052d491, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 4aeb0af, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. The read history and the read at ss, 1.08 V, 85 C come from `signoff sim` on commit 972648c, which cleared the read history miss of that run (1.96 mV at ss_cold), and no complete CI run has finished on it.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
 | marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
-| marked cells of 16, high range | 1 to 15 | 5 to 9 | every corner | extracted |
-| minority of ones and zeros in read-back | at least 1 | 6 to 7 | every corner | extracted |
-| marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error; 95% bound at most 1.6e-6) | 2 samples a corner | model |
-| marked fraction, high range | at least 0.40 | 0.457 to 0.563 | lowest at ss_cold | model |
-| marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error; 95% bound at most 4.2e-6) | 2 samples a corner | model |
-| model threshold against the extracted trip, low range, worse side | 1 mV | 0.21 to 0.82 mV | worst at ss_cold | model and extracted |
-| the same, high range | 1 mV | 0.63 to 1.99 mV | **missed** at tt (1.01 to 1.05 mV) and ss_cold (1.80 to 1.99 mV) | model and extracted |
+| marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | extracted |
+| minority of ones and zeros in read-back | at least 1 | 6 to 8 | every corner | extracted |
+| marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error) | 2 samples a corner | model |
+| marked fraction, high range | at least 0.40 | 0.458 to 0.559 | lowest at ss_cold | model |
+| marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error) | 2 samples a corner | model |
+| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.21 mV | worst at ss_cold | model and extracted |
+| the same, high range | 1 mV | 0.02 to 0.40 mV | worst at ss_cold | model and extracted |
 | model's marked fraction against 2Q(t/sigma), 10 and 20 mV | 2% | 1.11% | 1e6 and 4e6 cells | model |
 | model's error rate with 5 mV noise against integration | 20% | 1.44% | both ranges | model |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.20 to 1.33 mV | worst at ss_cold; stretch met at every corner | extracted |
-| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.65 to 10.99 mV | every corner at -20, 27, 85 C | extracted |
-| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 17.45 to 22.41 mV | every corner at -20, 27, 85 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.70 to 0.91 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers | 20 ns | 17.54 to 19.22 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 28.8 uA | tt | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.92 to 2.02 mV | worst at ff_hot; stretch **missed** at every corner | extracted |
+| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.46 to 10.41 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 16.96 to 20.79 mV | lowest at ff_hot, -20 C | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.98 mV | worst at ff_hot | extracted |
+| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 19.02 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 29.5 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
-| setup slack, slow and fast corners, 5% derate | at least 0 | 0.234 ns | slow, DOUT input | flow |
-| hold slack | at least 0 | 0.109 ns | fast | flow |
+| setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
+| hold slack | at least 0 | 0.103 ns | fast | flow |
 | routing and antenna violations | 0 | 0 | | flow |
-| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 9.05 to 11.97 mV | 3 samples a corner | extracted |
-| the same, high range | 16 to 24 mV | 18.64 to 23.42 mV | 3 samples a corner | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.96 to 10.80 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 17.74 to 21.72 mV | 3 samples a corner | extracted |
 | static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
 | the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
-| common mode at the start of evaluate against its held level | 50 mV | 3.1 to 39.2 mV | worst at ff_hot | extracted |
-| common mode at the start of the first read after the settling wait | 50 mV | 7.8 to 17.1 mV | worst at ss_cold | extracted |
-| transient trip against the static balance, low range | 0.5 mV | 0.20 to 0.74 mV | **missed** at ss_cold (0.57 to 0.74 mV) | extracted |
-| transient trip against the static balance, high range | 1 mV | 0.53 to 1.93 mV | **missed** at ss_cold (1.58 to 1.93 mV); 0.95 mV at tt | extracted |
-| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 103.0 to 110.5% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 | 0.25 mV | 0 to 0.16 mV | worst at ss_cold | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 5.5 to 42.1 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 0.6 to 7.1 mV | worst at ss_cold | extracted |
+| transient trip against the static balance, low range | 0.5 mV | 0.012 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
+| transient trip against the static balance, high range | 1 mV | 0.012 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
+| read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
+| trip after a latched 1 against a latched 0 (commit 972648c, `signoff sim`) | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
 | read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
-| SAE to DOUT, read bench, taken by the flow's constraint | | 2.04 ns (ff_hot), 2.49 ns (tt), 3.72 ns (ss_cold) | each corner | extracted |
-| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
+| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.57 to 3.02 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`) | extracted |
+| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes, commit 972648c | drawn |
 
 The source column says where a figure comes from. "extracted" is the column with rm_sa simulated from its C-only extraction and the other blocks from their SPICE netlists with estimated wire loads. "model" is the real-number model in model/rm_model.sv, whose terms come from decks that the model bench runs on the extracted column at the same corner and sample. "RTL" and "flow" are the controller in Icarus and through the kit's stock OpenROAD flow.
 
@@ -109,7 +109,7 @@ The model bench takes every term from decks of the same corner and sample:
 | sigma_n | .noise at the evaluate point, referred through the gain at SAE, the largest of the three temperatures |
 | sigma_T(T) | 300 fixed-seed cells with their bitlines held at the column's static level and their gates at VG from the bias, each cell's imbalance at -20 and 85 C against 27 C |
 
-In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.91 to 1.02 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.02 mV at ss, 1.08 V, 85 C, lies above the 1 mV of the noise row at a point that row's corners do not visit, and it is listed as open.
+In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.98 to 1.07 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.07 mV at ss, 1.08 V, 85 C and 1.06 mV at tt, 85 C, lies above the 1 mV of the noise row at points that row's corners do not visit, and it is listed as open.
 
 The model's t is compared with trip searches of the same run relative to their no-threshold trip. Since the amplifier was redrawn with its injection units away from the clocked nets, the trip lies within a few hundredths of a millivolt of the static balance, and the model's DC terms follow it on both ranges (see the results).
 
@@ -125,7 +125,7 @@ The marked fraction follows 2Q(t/sigma) at every threshold. With the noise and t
 
 ![rm_sa layout](rm_sa_layout.png)
 
-The threshold curves and the offset histogram come from that run. The model curves come from `make datasheet-plots`, which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
+The threshold curves and the offset histogram come from the CI run on commit 052d491, on the first drawing, and have not been regenerated since the redraw. The model curves come from `make datasheet-plots`, which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
 
 ## Layout and flow
 

@@ -122,7 +122,17 @@ The model bench takes the threshold from DC terms of the same sample at 27 C: th
 The cause is the share of the threshold that the transient adds at SAE, the one the static_threshold rows stand for. model_threshold_high stays in the pending list with its best figure until that share is removed from the circuit.
 
 ## Noise at ss, 1.08 V, 85 C on the extraction
-The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners do not. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read.
+The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners do not. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read. On the redrawn amplifier the same deck reads up to 1.07 mV there, and 1.06 mV at tt and 85 C (CI run on commit 4aeb0af).
 
 ## CI over its budget with the model
 The first CI run with the model bench (commit c3a79de) took 1902 s against 1800 s. Its spec check took 1290 s and its planted faults 569 s, of which the fault short_replica_strings took about 560 s: a fault reruns its row's corners one after another, and each model run (165 to 212 s) kept one core busy with its decks in series while six others idled. The model bench now runs the decks that need no result of each other side by side (the three temperatures' static decks, the four threshold trips once the no-threshold trip is known, the temperature shift beside them, and both ranges' model runs), which brought a model run at ss_cold to about 96 s of wall time alone. CI on commit 1dbd3d9 then took 1720 s (spec 1410 s, faults 259 s). The offset bench then dropped its two gain transients, since the noise and model benches give the gain at the decision and its balance sweep gives the held stage's gain.
+
+## Read history at ss_cold on the new drawing
+The first CI run on the redrawn amplifier (commit 4aeb0af) put 1.96 mV between the trips after a latched 1 and a latched 0 at ss_cold, against 0.25 mV, where the first drawing had given 0.16 mV. Reruns of that run folder with extracted capacitors deleted showed two causes. A latched 1 leaves XA high, and at the next precharge XPOA, whose gate SA sits 0.5 V below XA, passes XA's charge into SB until the weak XNOA has pulled XA down. And USA and USB, which follow SA and SB through the latch and meet them again in precharge, ran on adjacent tracks (10.9 fF) with unequal neighbours. Attempts, all with `signoff sim signoff/rhombus_mark.toml history --corner ss_cold` or on the copied run folder:
+1. An NMOS on each of XA and XB, gated by EQ, clears them in precharge: 0.51 mV, the same for 0.15, 0.3 and 0.6 um.
+2. A VDD track between USA and USB wherever both cross the axis: 0.39 mV.
+3. In the two shunt channels each of USA and USB between VDD and its own side's MS node: 0.35 mV, of the opposite sign.
+4. That order in the cs_hi channel only, the old order in tap_vdd_upper, so the two residues cancel: 0.078 mV, and 0.117 and 0.039 mV at tt and ff_hot. This is the drawing now. The balance rests on the neighbours of two tracks, so the row is worth watching after any change to the shunt channels.
+
+## CI time on the new drawing
+.ci/run on a clean clone of commit 4aeb0af took 2995 s against the 1800 s budget, with 2444 s in the spec check of rhombus_mark, where the first drawing had taken 1212 to 1349 s. The cause has not been found, and no attempt is recorded yet.
