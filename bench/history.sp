@@ -19,6 +19,7 @@ Vfirst_b vg first_b PWL(0 15m 20n 15m {20n+tedge} 0)
 .control
 set num_threads=1
 let trip_steps = 10
+let trip_wide = 0
 let trip_tstep = 100p
 let trip_tstop = 37.5n
 let trip_lo = -20m

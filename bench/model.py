@@ -31,6 +31,13 @@ TRANSFER_STEP = 0.5e-3
 # trip searches, seven steps over +-3 mV, so 0.047 mV
 TRIP_STEPS = 7
 TRIP_HALF_WIDTH = 3e-3
+# The thresholds' searches are bracketed about the model's t, which the trips followed within 0.40 mV
+# at every corner and sample of the CI run on commit 4aeb0af: five steps over +-0.75 mV, and seven
+# more over the next 2.25 mV on the side where every read went one way, so they still reach 3 mV.
+THRESHOLD_STEPS = 5
+THRESHOLD_HALF_WIDTH = 0.75e-3
+THRESHOLD_WIDE = 2.25e-3
+THRESHOLD_WIDE_STEPS = 7
 
 SETTINGS = {
     "low_p": {"p_th": 1, "n_th": 0, "range": 0},
@@ -223,25 +230,28 @@ alter vdv dc = $balance_room
     return text
 
 
-def trip_deck(setting, trip_lo):
-    """One trip search at 27 C, bracketed from trip_lo over 2 TRIP_HALF_WIDTH"""
+def trip_deck(setting, trip_lo, steps, half_width, wide, wide_steps):
+    """One trip search at 27 C, bracketed from trip_lo over 2 half_width, then wide beyond if one-sided"""
     return "".join([
         "* rhombus-mark model: trip search at the enrolment temperature\n", DUT,
         ".control\nset num_threads=1\n",
         f"option temp={ENROL_TEMP}\n",
         "let trip_tstep = 100p\nlet trip_tstop = 17.5n\n",
-        f"let trip_steps = {TRIP_STEPS}\n",
+        f"let trip_steps = {steps}\n",
+        f"let trip_wide = {wide:.9g}\n",
+        f"let trip_wide_steps = {wide_steps}\n",
         select(setting),
         f"let trip_lo = {trip_lo:.9g}\n",
-        f"let trip_hi = {trip_lo + 2 * TRIP_HALF_WIDTH:.9g}\n",
+        f"let trip_hi = {trip_lo + 2 * half_width:.9g}\n",
         ".include trip_search.inc\n",
         "let trip_mv = trip * 1000\nprint trip_mv\n",
         ".endc\n.end\n",
     ])
 
 
-def trip_mv(work, name, setting, trip_lo):
-    found = figures(run_ngspice(work, f"model_trip_{name}.sp", trip_deck(setting, trip_lo)))
+def trip_mv(work, name, setting, trip_lo, steps=TRIP_STEPS, half_width=TRIP_HALF_WIDTH, wide=0.0, wide_steps=0):
+    deck = trip_deck(setting, trip_lo, steps, half_width, wide, wide_steps)
+    found = figures(run_ngspice(work, f"model_trip_{name}.sp", deck))
     return need(found, ["trip_mv"], f"trip deck, {name}")[0]
 
 
@@ -349,7 +359,8 @@ def main():
         jobs = {}
         for name, setting in SETTINGS.items():
             shift = thresholds[name] if name.endswith("_p") else -thresholds[name]
-            jobs[name] = pool.submit(trip_mv, work, name, setting, trip_none * 1e-3 + shift - TRIP_HALF_WIDTH)
+            jobs[name] = pool.submit(trip_mv, work, name, setting, trip_none * 1e-3 + shift - THRESHOLD_HALF_WIDTH,
+                                     THRESHOLD_STEPS, THRESHOLD_HALF_WIDTH, THRESHOLD_WIDE, THRESHOLD_WIDE_STEPS)
         diffs = {}
         for name in SETTINGS:
             trip = jobs[name].result()

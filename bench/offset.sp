@@ -23,6 +23,7 @@ set gain_value = $&balance_gain
 let trip_lo = balance - 6.4m
 let trip_hi = balance + 6.45m
 let trip_steps = 8
+let trip_wide = 0
 let trip_tstep = 100p
 let trip_tstop = 17.5n
 .include trip_search.inc

@@ -23,6 +23,7 @@ let balance_start = 0
 .include balance_search.inc
 set balance_none = $&balance
 let trip_steps = 8
+let trip_wide = 0
 let trip_lo = balance - 6.4m
 let trip_hi = balance + 6.45m
 .include trip_search.inc
@@ -31,8 +32,14 @@ let offset_mv = trip * 1000
 print offset_mv
 
 * Each setting first finds the static balance point of a held evaluate. Its trip search is then
-* bracketed 3 mV either side of the same shift from the no-threshold trip, eight steps to 0.025 mV,
+* bracketed 0.75 mV either side of the same shift from the no-threshold trip, six steps to 0.025 mV,
 * which holds for mismatch samples too because the latch's own offset is common to both trips.
+* Without mismatch the trips lay within 0.1 mV of their balance at the CI corners (CI run on commit
+* 4aeb0af). A trip outside the bracket sends the search 2.25 mV further on that side, seven more
+* steps, so the search still reaches 3 mV.
+let trip_steps = 6
+let trip_wide = 2.25m
+let trip_wide_steps = 7
 
 * low range, p read
 alter vpth_sel dc = 1
@@ -41,8 +48,8 @@ alter vrange_sel dc = 0
 let balance_start = $balance_none + 10m
 .include balance_search.inc
 set low_p_balance = $&balance
-let trip_lo = $trip_none + $low_p_balance - $balance_none - 3m
-let trip_hi = trip_lo + 6m
+let trip_lo = $trip_none + $low_p_balance - $balance_none - 0.75m
+let trip_hi = trip_lo + 1.5m
 .include trip_search.inc
 set low_p_trip = $&trip
 
@@ -52,8 +59,8 @@ alter vnth_sel dc = 1
 let balance_start = $balance_none - 10m
 .include balance_search.inc
 set low_n_balance = $&balance
-let trip_lo = $trip_none + $low_n_balance - $balance_none - 3m
-let trip_hi = trip_lo + 6m
+let trip_lo = $trip_none + $low_n_balance - $balance_none - 0.75m
+let trip_hi = trip_lo + 1.5m
 .include trip_search.inc
 set low_n_trip = $&trip
 
@@ -64,8 +71,8 @@ alter vrange_sel dc = 1
 let balance_start = $balance_none + 20m
 .include balance_search.inc
 set high_p_balance = $&balance
-let trip_lo = $trip_none + $high_p_balance - $balance_none - 3m
-let trip_hi = trip_lo + 6m
+let trip_lo = $trip_none + $high_p_balance - $balance_none - 0.75m
+let trip_hi = trip_lo + 1.5m
 .include trip_search.inc
 set high_p_trip = $&trip
 
@@ -75,8 +82,8 @@ alter vnth_sel dc = 1
 let balance_start = $balance_none - 20m
 .include balance_search.inc
 set high_n_balance = $&balance
-let trip_lo = $trip_none + $high_n_balance - $balance_none - 3m
-let trip_hi = trip_lo + 6m
+let trip_lo = $trip_none + $high_n_balance - $balance_none - 0.75m
+let trip_hi = trip_lo + 1.5m
 .include trip_search.inc
 set high_n_trip = $&trip
 

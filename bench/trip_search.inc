@@ -2,7 +2,9 @@
 * Needs vectors trip_lo, trip_hi (dV bracket, V), trip_steps, trip_tstep, trip_tstop, the source vdv
 * carrying dV (the bench applies +dV/2 and -dV/2 from it), and the latch nodes xread.sa and
 * xread.sb. Each step is decided on the sign of SA-SB at trip_tstop, about 2.5 ns into the latch.
-* Leaves the trip point in vector trip.
+* A bench that brackets narrowly sets trip_wide (V) and trip_wide_steps: when every read of the
+* bracket went one way, the search goes on for trip_wide_steps over trip_wide beyond the side it
+* left by. trip_wide = 0 keeps the bracket. Leaves the trip point in vector trip.
 
 setplot const
 let trip_low = trip_lo
@@ -10,7 +12,11 @@ let trip_high = trip_hi
 let trip_ones = 0
 let trip_zeros = 0
 let trip_done = 0
-repeat $&trip_steps
+let trip_pass = 0
+let trip_count = trip_steps
+while trip_pass < 2
+let trip_k = 0
+while trip_k < trip_count
   if trip_done = 0
     let trip_mid = (trip_low + trip_high) / 2
     alter vdv dc = $&trip_mid
@@ -54,6 +60,30 @@ repeat $&trip_steps
       end
     end
   end
+  let trip_k = trip_k + 1
+end
+
+* one pass over the bracket; a one-sided search with a wider bracket given goes on beyond its side
+let trip_pass = trip_pass + 1
+if trip_pass = 1
+  let trip_pass = 2
+  if trip_wide > 0
+    if trip_done = 0
+      if trip_zeros = 0
+        let trip_high = trip_lo
+        let trip_low = trip_lo - trip_wide
+        let trip_count = trip_wide_steps
+        let trip_pass = 1
+      end
+      if trip_ones = 0
+        let trip_low = trip_hi
+        let trip_high = trip_hi + trip_wide
+        let trip_count = trip_wide_steps
+        let trip_pass = 1
+      end
+    end
+  end
+end
 end
 
 * a search that went one way only never saw its trip inside the bracket
