@@ -492,14 +492,14 @@ crossings on the extraction.
        them where they cross the axis, and the order of the shunt channel's tracks was
        chosen so that the two sides' residues cancel (1.96, 0.51, 0.39, 0.35, then
        0.078 mV at ss_cold).
-     - ``read_history``: 0.117, 0.078 and 0.039 mV at tt, ss_cold and ff_hot
-       (``signoff sim ... history`` on commit 972648c); no complete CI run on it yet.
+     - ``read_history``: 0.039 to 0.117 mV, worst at tt (CI on commit 17ab47f).
    * - RV-1b
      - The new drawing decided 0.6 ns later (4.58 ns at ss, 1.08 V, 85 C), from the SA
        to SB coupling and the output nodes' wiring.
      - serious
-     - PMOS latch pair 6/0.3 um instead of 4/0.5 um, which also widened the offset
-       (1.92 to 2.02 mV, stretch row missed).
+     - PMOS latch pair 6/0.3 um instead of 4/0.5 um. The offset's stretch row was
+       missed after it (1.92 to 2.02 mV), but a 4/0.5 um pair on the same run
+       folders gives the same sigma (OS-1).
      - ``read_sae_to_dout`` 1.57 to 3.02 ns and ``read_cycle`` 17.57 to 19.02 ns (CI on
        commit 4aeb0af); 3.27 ns at ss, 1.08 V, 85 C (``signoff sim`` on 972648c).
    * - RV-2
@@ -528,9 +528,8 @@ crossings on the extraction.
      - moderate, tool
      - A pending row whose reason starts with 'tool:'. ``layout/extraction.py --runs``
        checks that every run folder's cells.spice holds the extraction.
-     - ``make extraction``. The CI run on commit 4aeb0af stopped at read_history before
-       it, and ``layout/extraction.py --runs`` on that run's folder found 139 run folders
-       on the extraction and 3 that simulate no block.
+     - ``make extraction`` in CI on commit 17ab47f: 139 run folders on the extraction
+       and 3 that simulate no block.
    * - RV-6
      - The crossings have been run on the schematics only, and the read history at
        ss, 1.08 V, -20 C, bcs, and the noise at ss, 1.08 V, 85 C have no attempt.
@@ -614,3 +613,46 @@ the recorded figures.
      - *open*, with RV-8: the fault goes with the new replica as the same defect at
        the same size.
      - ``short_replica_strings`` in CI, caught by ``marked_high``.
+
+Review of the CI time and the offset's stretch row
+--------------------------------------------------
+
+Both cases were measured on copies of run folders and by side-by-side runs of the two
+drawings; the figures name those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - OS-1
+     - The offset sigma's 1.5 mV stretch row, met on the first drawing (1.20 to
+       1.33 mV), read 1.92 to 2.02 mV on the redrawn rm_sa (CI on commit 4aeb0af)
+       and 1.64 to 1.86 mV on 972648c.
+     - minor (stretch row, gates nothing)
+     - *open*. Cause found: the row is judged on 30 fixed seeds, and over 90 seeds
+       at tt the redrawn amplifier gives 1.52 mV and the first drawing 1.55 mV, so
+       both sit at the limit and the first drawing's 1.20 mV was its draw. Trials
+       on copies of the tt run folders: the first rm_sactl drivers 1.55 mV (from
+       1.64, seeds 1 to 30), latch pairs of twice the area 1.43 mV over 90 seeds,
+       no wire capacitance 1.46 mV, a 4/0.5 um PMOS pair 1.63 mV. The trip's share
+       beyond the static balance (1.43 mV) is not the latch pairs'.
+     - ``offset_sigma_stretch``: 1.64 to 1.86 mV (CI on commit 17ab47f);
+       ``signoff/pending`` (offset_stretch).
+   * - CT-1
+     - .ci/run took 2995 s on a clean clone of commit 4aeb0af and 3284 s at the
+       landing of e0658b5, against 1800 s.
+     - moderate
+     - *open*. Cause found: the first drawing's benches (commit 5266534) cost what
+       the redrawn one's do, side by side (offset 39.9 and 41.9 s, threshold 226 and
+       230 s a run), and 1.8 times what the same offset runs cost in the CI run on
+       commit 052d491, so the host is slower. Nodesets for the operating point
+       (4 iterations for 524, but up to 778 with a threshold selected) and optran
+       (no gain) were dropped; the threshold searches bracketed at 0.75 mV landed
+       (206 to 173 s a threshold run at tt, 27 C).
+     - CI on a clean clone of commit 17ab47f: 2669 s, spec check 2191 s (2444 s on
+       4aeb0af); ``signoff/pending`` (ci_budget).

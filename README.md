@@ -26,56 +26,56 @@ The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with ev
 | HEAD to the cascode sources | 6.62 fF | 0.000 fF (bound 0.1 fF) |
 | A side's cascode gates to the B side's | 92.09 fF | 1.50 fF |
 | each cascode-gate net in all | 68.9 to 75.7 fF | 15.6 to 17.3 fF |
-| SA, SB in all | 32.79, 32.78 fF | 42.06, 42.10 fF |
+| SA, SB in all | 32.79, 32.78 fF | 42.28, 42.32 fF |
 
-The first drawing's figures come from `signoff run signoff/rm_sa.toml` and `python3 layout/extraction.py --couplings` on commit 5266534, this drawing's from the same on commit 4aeb0af. The longer latch-node wiring slowed the decision, so the PMOS latch pair is now 6/0.3 um instead of 4/0.5 um. XA and XB are cleared in precharge, and USA and USB run apart, so that a latched answer leaves no charge for the next read.
+The first drawing's figures come from `signoff run signoff/rm_sa.toml` and `python3 layout/extraction.py --couplings` on commit 5266534, this drawing's from the same inside `.ci/run` on commit 17ab47f (`make extraction`). The longer latch-node wiring slowed the decision, so the PMOS latch pair is now 6/0.3 um instead of 4/0.5 um. XA and XB are cleared in precharge, and USA and USB run apart, so that a latched answer leaves no charge for the next read.
 
 ![rm_sa layout](doc/rm_sa_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 4aeb0af, corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every transistor row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below). Model rows come from the model bench, whose terms come from decks on the same extracted column at the same corner and sample. RTL and flow rows come from the controller in Icarus and through the stock flow. Where a row has a range, the worst value is given. That run ended SIGNOFF FAIL on read_history (1.96 mV at ss_cold). Commit 972648c mended it (XA and XB cleared in precharge, USA and USB apart), and its read_history and read figures below come from `signoff sim signoff/rhombus_mark.toml history` and `read` on that commit. No complete CI run has finished on 972648c.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 17ab47f (SIGNOFF PASS), corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every transistor row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below). Model rows come from the model bench, whose terms come from decks on the same extracted column at the same corner and sample. RTL and flow rows come from the controller in Icarus and through the stock flow. Where a row has a range, the worst value is given. Figures marked outside CI name their own run.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
 | marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
 | marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | extracted |
-| minority of ones and zeros in read-back | at least 1 | 6 to 8 | every corner | extracted |
+| minority of ones and zeros in read-back | at least 1 | 7 to 8 | every corner | extracted |
 | marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error) | 2 samples a corner | model |
-| marked fraction, high range | at least 0.40 | 0.458 to 0.559 | lowest at ss_cold | model |
+| marked fraction, high range | at least 0.40 | 0.458 to 0.566 | lowest at ss_cold | model |
 | marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error) | 2 samples a corner | model |
-| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.21 mV | worst at ss_cold | model and extracted |
-| the same, high range | 1 mV | 0.02 to 0.40 mV | worst at ss_cold | model and extracted |
+| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.07 mV | worst at tt | model and extracted |
+| the same, high range | 1 mV | 0.02 to 0.12 mV | worst at tt | model and extracted |
 | model's marked fraction against 2Q(t/sigma), 10 and 20 mV | 2% | 1.11% | 1e6 and 4e6 cells | model |
 | model's error rate with 5 mV noise against integration | 20% | 1.44% | both ranges | model |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.92 to 2.02 mV | worst at ff_hot; stretch **missed** at every corner | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.64 to 1.86 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt, outside CI) | extracted |
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.46 to 10.41 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 16.96 to 20.79 mV | lowest at ff_hot, -20 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.98 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 19.02 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 29.5 uA | tt | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.95 mV | worst at ff_hot | extracted |
+| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 29.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
 | hold slack | at least 0 | 0.103 ns | fast | flow |
 | routing and antenna violations | 0 | 0 | | flow |
-| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.96 to 10.80 mV | 3 samples a corner | extracted |
-| the same, high range | 16 to 24 mV | 17.74 to 21.72 mV | 3 samples a corner | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.91 to 10.70 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 17.74 to 21.36 mV | 3 samples a corner | extracted |
 | static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
 | the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
-| common mode at the start of evaluate against its held level | 50 mV | 5.5 to 42.1 mV | worst at ff_hot | extracted |
-| common mode at the start of the first read after the settling wait | 50 mV | 0.6 to 7.1 mV | worst at ss_cold | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 0.7 to 47.0 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 1.6 to 13.1 mV | worst at ss_cold | extracted |
 | transient trip against the static balance, low range | 0.5 mV | 0.012 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
 | transient trip against the static balance, high range | 1 mV | 0.012 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
 | read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 (commit 972648c, `signoff sim`) | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
+| trip after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
 | read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
-| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.57 to 3.02 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`) | extracted |
-| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes, commit 972648c | drawn |
+| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
+| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 
-The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The marked-cell error rates are point estimates: no marked cell read back wrong at either read temperature in any of the six runs. With 5 mV of read noise, as in the paper's Table 2, the same model gives 2.41e-4 and 8.59e-3 (model_check). The controller raises SAE on the clock edge that starts the latch phase: the flow holds clock to SAE within 0.5 ns (0.43 ns at its slow corner), the read bench raises SAE that late, and with SAE to DOUT at most 3.27 ns DOUT is valid 0.73 ns before the sampling edge, against 0.5 ns. The planted faults `crossed_steering` (rm_sactl), `short_replica_strings` (rm_bias) and `defect_off_by_one` (rm_ctrl) were caught in that run, and `slipped_interleave` (layout) by the own rule script in `signoff run signoff/rm_sa.toml` on commit 972648c. Rows missed or not built are listed in `signoff/pending`, which CI prints, and the failure notes in `doc/failures.md` give each attempt.
+The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The marked-cell error rates are point estimates: no marked cell read back wrong at either read temperature in any of the six runs. With 5 mV of read noise, as in the paper's Table 2, the same model gives 2.41e-4 and 8.59e-3 (model_check). The controller raises SAE on the clock edge that starts the latch phase: the flow holds clock to SAE within 0.5 ns (0.43 ns at its slow corner), the read bench raises SAE that late, and with SAE to DOUT at most 3.27 ns DOUT is valid 0.73 ns before the sampling edge, against 0.5 ns. The planted faults `crossed_steering` (rm_sactl), `short_replica_strings` (rm_bias) and `defect_off_by_one` (rm_ctrl) were caught in that run, and `slipped_interleave` (layout) by the own rule script in its `signoff run signoff/rm_sa.toml`. Rows missed or not built are listed in `signoff/pending`, which CI prints, and the failure notes in `doc/failures.md` give each attempt.
 
-Nothing is signed off until the last line reads SIGNOFF PASS. A release (`signoff run --release`) can't be cut: the pending list holds rows with no recorded attempt yet (the offset's stretch row, the CI budget, the crossings and logic_warmup).
+Nothing is signed off until the last line reads SIGNOFF PASS. A release (`signoff run --release`) can't be cut: the pending list holds rows with no recorded attempt yet (the crossings and logic_warmup), beside the offset's stretch row and the CI budget, whose causes and attempts are recorded in `doc/failures.md`.
 
 ### Crossings
 
@@ -127,27 +127,25 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 4aeb0af, with an empty HOME, took 2995 s on 8 cores, against a budget of 30 minutes (1800 s), and ended at the failing read_history row before the rm_sa configuration and `make extraction`. Its spec check of signoff/rhombus_mark.toml took 2444 s, against 1212 to 1349 s on the first drawing, and the offset bench's runs alone spanned about 1080 s of wall time. The cause has not been found, and the miss is listed in `signoff/pending` (ci_budget). The budget and the table below come from the last runs on the first drawing.
+`.ci/run` on a clean clone of commit 17ab47f, with an empty HOME, took 2669 s on 8 cores against a budget of 30 minutes (1800 s), and passed: spec check of signoff/rhombus_mark.toml 2191 s, its three planted faults 412 s, everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS, signoff run of rm_sa and `make extraction`) about 65 s. The miss is listed in `signoff/pending` (ci_budget). Its cause is the host, not the drawing: run side by side, the first drawing's benches (commit 5266534) cost what the redrawn one's do (offset 39.9 and 41.9 s a run, threshold 226 and 230 s), and eight offset runs of the first drawing at once took 39 to 63 s each, where the CI run on commit 052d491 (1508 s in all) had taken 21 to 42 s for them. The threshold and model benches now bracket each threshold's search narrowly (`doc/failures.md`), which took the threshold bench's runs from 6073 to 4456 s and the spec check from 2444 s (commit 4aeb0af) to 2191 s. signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times.
 
-`.ci/run` on a clean clone of commit 052d491 took 1508 s (25.1 minutes). The spec check of signoff/rhombus_mark.toml took 1212 s and its four planted faults 260 s; everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS and signoff run of rm_sa) about 40 s. The run on commit b5adb65 took 1689 s with the same figures (spec 1349 s, faults 297 s), so runs of the same work vary by about 12% here. signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times. On this machine a run takes 1.2 to 1.5 times as long when all eight cores are busy as when only a few are.
-
-The table gives the run on 052d491. Wall spans are taken from the run's own files and overlap. The seconds add each run's wall time; the model bench runs up to five ngspice processes at once, each on one thread, so its seconds count its wall time and not its cores.
+The table gives the run on 17ab47f. Wall spans are taken from the run's own files and overlap. The seconds add each run's wall time; the model bench runs up to five ngspice processes at once, each on one thread, so its seconds count its wall time and not its cores.
 
 | step | runs | work a run | wall span | seconds |
 |---|---|---|---|---|
-| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one transient of 1800 ns | 296 s | about 1800 |
-| offset, 3 corners by 30 samples | 90 | a balance sweep and 8 to 10 trip reads of 17.5 ns | 569 s | 2715 (21 to 42 s a run) |
-| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 balance sweeps, 5 searches of 8 trip reads, and 2 charge transients | 669 s | 2792 (121 to 240 s a run) |
-| model, 3 corners by 2 samples | 6 | 3 static decks (balance, levels, 2 gain transients and .noise each), 5 searches of 7 trip reads, the temperature shift of 300 cells, and the model over 4e6 and 1e6 cells in Icarus (about 11 and 3 s) | 214 s | 983 (134 to 184 s a run) |
-| model_check | 1 | the model over 1e6 and 4e6 cells | 62 s | 62 |
-| logic, controller bench and reset test in Icarus | 1 | 7 enrolments of 256 model cells | 12 s | 12 |
-| flow, rm_ctrl through the stock OpenROAD flow and timing at both corners | 1 | synthesis to routing on 2 threads | 144 s | 144 |
-| balance, held-evaluate DC | 9 | 5 balance sweeps | 65 s | 120 |
-| read history | 3 | 20 of 37.5 ns | 149 s | 404 |
-| read cycle | 3 | one of 86 ns | 62 s | 152 |
-| noise | 3 | 2, and a .noise | 19 s | 27 |
-| supply current | 1 | one of 900 ns | 241 s | 241 |
-| whole spec check of rhombus_mark | | | 1212 s | |
+| column, 3 corners by 2 fixed-seed columns, rm_ctrl through d_cosim | 6 | one transient of 1800 ns | 629 s | 3500 (551 to 629 s a run) |
+| offset, 3 corners by 30 samples | 90 | a balance sweep and 8 to 10 trip reads of 17.5 ns | 1166 s | 5564 (45 to 85 s a run) |
+| threshold, 3 corners by 3 temperatures, and 3 corners by 3 mismatch samples | 18 | 5 balance sweeps, a search of 8 trip reads and 4 of 6, and 2 charge transients | 1083 s | 4456 (188 to 342 s a run) |
+| model, 3 corners by 2 samples | 6 | 3 static decks (balance, levels, 2 gain transients and .noise each), a search of 7 trip reads and 4 of 5, the temperature shift of 300 cells, and the model over 4e6 and 1e6 cells in Icarus | 323 s | 1518 (214 to 275 s a run) |
+| model_check | 1 | the model over 1e6 and 4e6 cells | 97 s | 97 |
+| logic, controller bench and reset test in Icarus | 1 | 7 enrolments of 256 model cells | 21 s | 21 |
+| flow, rm_ctrl through the stock OpenROAD flow and timing at both corners | 1 | synthesis to routing on 2 threads | 224 s | 224 |
+| balance, held-evaluate DC | 9 | 5 balance sweeps | 136 s | 285 |
+| read history | 3 | 20 of 37.5 ns | 314 s | 745 |
+| read cycle | 3 | one of 86 ns | 93 s | 253 |
+| noise | 3 | 2, and a .noise | 37 s | 49 |
+| supply current | 1 | one of 900 ns | 388 s | 388 |
+| whole spec check of rhombus_mark | | | 2191 s | |
 | planted faults: short_replica_strings (the model at 3 corners by 2 samples, a corner at a time), crossed_steering (9 balance runs), defect_off_by_one (the logic bench) | | | 260 s | |
 
 One extracted trip transient of 17.5 ns at ss_cold, with its operating point, took 2.95 to 3.68 s on one core of an otherwise idle machine (eight of them, timed in a scratch run on the CI run folder of commit 865ad8d with the operating point sent to gmin stepping).

@@ -55,44 +55,44 @@ P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 4aeb0af, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. The read history and the read at ss, 1.08 V, 85 C come from `signoff sim` on commit 972648c, which cleared the read history miss of that run (1.96 mV at ss_cold), and no complete CI run has finished on it.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 17ab47f (SIGNOFF PASS), at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Figures marked outside CI name their own run.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
 | marked cells read back wrong (column, 2 fixed-seed columns, rm_ctrl in the loop) | 0 | 0 | every corner | extracted |
 | marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | extracted |
-| minority of ones and zeros in read-back | at least 1 | 6 to 8 | every corner | extracted |
+| minority of ones and zeros in read-back | at least 1 | 7 to 8 | every corner | extracted |
 | marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error) | 2 samples a corner | model |
-| marked fraction, high range | at least 0.40 | 0.458 to 0.559 | lowest at ss_cold | model |
+| marked fraction, high range | at least 0.40 | 0.458 to 0.566 | lowest at ss_cold | model |
 | marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error) | 2 samples a corner | model |
-| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.21 mV | worst at ss_cold | model and extracted |
-| the same, high range | 1 mV | 0.02 to 0.40 mV | worst at ss_cold | model and extracted |
+| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.07 mV | worst at tt | model and extracted |
+| the same, high range | 1 mV | 0.02 to 0.12 mV | worst at tt | model and extracted |
 | model's marked fraction against 2Q(t/sigma), 10 and 20 mV | 2% | 1.11% | 1e6 and 4e6 cells | model |
 | model's error rate with 5 mV noise against integration | 20% | 1.44% | both ranges | model |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.92 to 2.02 mV | worst at ff_hot; stretch **missed** at every corner | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.64 to 1.86 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt, outside CI) | extracted |
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.46 to 10.41 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 16.96 to 20.79 mV | lowest at ff_hot, -20 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.98 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 19.02 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 29.5 uA | tt | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.95 mV | worst at ff_hot | extracted |
+| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 29.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
 | hold slack | at least 0 | 0.103 ns | fast | flow |
 | routing and antenna violations | 0 | 0 | | flow |
-| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.96 to 10.80 mV | 3 samples a corner | extracted |
-| the same, high range | 16 to 24 mV | 17.74 to 21.72 mV | 3 samples a corner | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.91 to 10.70 mV | 3 samples a corner | extracted |
+| the same, high range | 16 to 24 mV | 17.74 to 21.36 mV | 3 samples a corner | extracted |
 | static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
 | the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
-| common mode at the start of evaluate against its held level | 50 mV | 5.5 to 42.1 mV | worst at ff_hot | extracted |
-| common mode at the start of the first read after the settling wait | 50 mV | 0.6 to 7.1 mV | worst at ss_cold | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 0.7 to 47.0 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 1.6 to 13.1 mV | worst at ss_cold | extracted |
 | transient trip against the static balance, low range | 0.5 mV | 0.012 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
 | transient trip against the static balance, high range | 1 mV | 0.012 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
 | read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 (commit 972648c, `signoff sim`) | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
+| trip after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
 | read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
-| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.57 to 3.02 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`) | extracted |
-| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes, commit 972648c | drawn |
+| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
+| rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 
 The source column says where a figure comes from. "extracted" is the column with rm_sa simulated from its C-only extraction and the other blocks from their SPICE netlists with estimated wire loads. "model" is the real-number model in model/rm_model.sv, whose terms come from decks that the model bench runs on the extracted column at the same corner and sample. "RTL" and "flow" are the controller in Icarus and through the kit's stock OpenROAD flow.
 

@@ -106,7 +106,13 @@ The redrawn rm_sa decided later than the first drawing: SAE to DOUT at ss, 1.08 
 3. The PMOS latch pair XPLA and XPLB from 4/0.5 um to 6/0.3 um. The first stage's gate load on SA and SB is about the same, and regeneration at 1.08 V is carried by these devices. On a copy of the extracted netlist L = 0.4, 0.35, 0.3 and 0.25 um gave 4.05, 3.85, 3.64 and 3.43 ns, and the drawn 6/0.3 um pair 3.31 ns at ss, 1.08 V, 85 C and 3.02 ns at ss_cold. This is the circuit now, and flow/constraint.sdc takes 3.32 ns.
 
 ## Offset wider on the new drawing
-The offset bench at tt over 30 samples gave 1.75 mV sigma on the new drawing with the first PMOS latch pair and 1.92 mV with the 6/0.3 um pair (`signoff sim signoff/rhombus_mark.toml offset --corner tt`), where the first drawing had given 1.18 mV over the first 12 samples and 1.20 to 1.33 mV at the CI corners. The extracted devices are numbered in a different order on each drawing, so a sample's draws differ between them, and 30 samples leave the sigma uncertain by about 13%. The cause has not been found. The binding 2.5 mV row holds, and the 1.5 mV stretch row, met on the first drawing, is missed. No attempt is recorded yet.
+The offset bench at tt over 30 samples gave 1.75 mV sigma on the new drawing with the first PMOS latch pair and 1.92 mV with the 6/0.3 um pair (`signoff sim signoff/rhombus_mark.toml offset --corner tt`), where the first drawing had given 1.18 mV over the first 12 samples and 1.20 to 1.33 mV at the CI corners. The extracted devices are numbered in a different order on each drawing, so a sample's draws differ between them, and 30 samples leave the sigma uncertain by about 13%. The binding 2.5 mV row holds, and the 1.5 mV stretch row, met on the first drawing, is missed.
+
+The cause is the sample, not the drawing. The tt run folder of each drawing was rerun with seeds 31 to 90 (ngspice by hand on copies of the folders of `signoff sim ... offset --corner tt --samples 30`, commits 972648c and 5266534): over all 90 seeds the redrawn amplifier gives 1.52 mV and the first drawing 1.55 mV, and the first drawing's seeds 31 to 90 alone give 1.68 mV. Both sit at the stretch limit, and 30 fixed seeds decide on which side a drawing reads. Three trials on copies of the redrawn tt folders, to find a lever worth a redraw:
+1. rm_sactl's first LAT and LAT_N drivers: 1.55 mV over seeds 1 to 30 (population sigma, from 1.64 on the same draws). The stronger drivers carry the read time at ss, 1.08 V, 85 C, so they stay.
+2. Both latch pairs of twice the area, as a second extracted device beside each: 1.43 mV over 90 seeds against 1.52. The latch pairs are not the main share.
+3. No wire capacitance in rm_sa: 1.46 mV over seeds 1 to 30; a 4/0.5 um PMOS pair: 1.63 mV.
+The static balance of a held evaluate spreads 1.14 mV over seeds 1 to 30, and the trip's share beyond it 1.43 mV; what carries that share is not found yet. The row stays in the pending list with these figures.
 
 ## Thresholds with mismatch above their windows at ss_cold
 On the extraction the high range with mismatch reached 24.75 mV at ss_cold sample 2 (CI run on commit 9f9fc63), and after the wider PMOS equalizer the low range reached 12.52 mV there as well (CI run on commit e7332cc), against 24 and 12.5 mV. The mismatch-free trips ran from 18.51 to 23.69 mV (high) and 9.18 to 11.63 mV (low), so the range sat about 1.1 mV above the middle of the window: the extraction adds the dynamic share at ss_cold that the schematic, on which the reference was centred, does not have. The reference went from 48 to 51 fingers, which centres the extracted range; `signoff sim` of the threshold bench at ss_cold and ff_hot then gave 17.45 to 22.41 mV (high) and 8.65 to 10.99 mV (low) without mismatch, and at most 23.42 and 11.97 mV with it.
@@ -135,4 +141,10 @@ The first CI run on the redrawn amplifier (commit 4aeb0af) put 1.96 mV between t
 4. That order in the cs_hi channel only, the old order in tap_vdd_upper, so the two residues cancel: 0.078 mV, and 0.117 and 0.039 mV at tt and ff_hot. This is the drawing now. The balance rests on the neighbours of two tracks, so the row is worth watching after any change to the shunt channels.
 
 ## CI time on the new drawing
-.ci/run on a clean clone of commit 4aeb0af took 2995 s against the 1800 s budget, with 2444 s in the spec check of rhombus_mark, where the first drawing had taken 1212 to 1349 s. The cause has not been found, and no attempt is recorded yet.
+.ci/run on a clean clone of commit 4aeb0af took 2995 s against the 1800 s budget, with 2444 s in the spec check of rhombus_mark, where the first drawing had taken 1212 to 1349 s. The landing of commit e0658b5 took 3284 s in CI.
+
+The cause is the host. The first drawing (commit 5266534) and the redrawn one were run side by side with the same benches: 39.9 and 41.9 s for an offset run, 226 and 230 s for a threshold run at tt, 27 C. Eight offset runs of the first drawing at once took 39 to 63 s each, where the CI run on commit 052d491 had taken 21 to 42 s for the same runs, so the same work costs about 1.8 times as much on this host as on the day of that run. The spec check's ngspice runs added up to about 16800 CPU-seconds in the CI run on commit 4aeb0af. Attempts, on copies of run folders (ngspice `rusage`):
+1. A read is one operating point (about 620 Newton iterations, by gmin stepping) and one transient (about 690). With `.nodeset` for all 225 nodes from the sample's own solution and no `noopiter`, the operating point took 4 iterations, but once a threshold was selected it took 414 to 778, more than gmin stepping, since the nodesets no longer fit. No ngspice control command was found that sets nodesets from inside a run, so this was dropped.
+2. `optran` instead of gmin stepping: 491 to 559 iterations against 524. Dropped.
+3. The threshold searches, whose trips lie within 0.1 mV of the predicted shift without mismatch and within 0.40 mV of the model's t with it, bracket 0.75 mV either side in six steps (five in the model bench) and go on 2.25 mV further only when every read went one way, so the reach and each search's step are kept. A threshold run at tt, 27 C took 173 s against 206 s, with the same figures; a planted one-sided bracket on an offset folder went on as meant (12 reads, trip within one step of the wide search). Landed.
+The offset search gains nothing from a narrow bracket, since its trip lies 1.43 mV sigma from the balance it is centred on. CI on a clean clone of commit 17ab47f then took 2669 s: spec check 2191 s, with the threshold bench's runs at 4456 s against 6073 s on 4aeb0af, and faults 412 s. Its ngspice runs add up to 15237 s, about 1900 s of wall time on 8 cores before the faults, so the budget can't be met on this host without dropping runs that the specification asks for. The row stays in the pending list with 2669 s.
