@@ -12,9 +12,9 @@ let trip_high = trip_hi
 let trip_ones = 0
 let trip_zeros = 0
 let trip_done = 0
-let trip_pass = 0
+let trip_reach = trip_wide
 let trip_count = trip_steps
-while trip_pass < 2
+while trip_count > 0
 let trip_k = 0
 while trip_k < trip_count
   if trip_done = 0
@@ -63,26 +63,22 @@ while trip_k < trip_count
   let trip_k = trip_k + 1
 end
 
-* one pass over the bracket; a one-sided search with a wider bracket given goes on beyond its side
-let trip_pass = trip_pass + 1
-if trip_pass = 1
-  let trip_pass = 2
-  if trip_wide > 0
-    if trip_done = 0
-      if trip_zeros = 0
-        let trip_high = trip_lo
-        let trip_low = trip_lo - trip_wide
-        let trip_count = trip_wide_steps
-        let trip_pass = 1
-      end
-      if trip_ones = 0
-        let trip_low = trip_hi
-        let trip_high = trip_hi + trip_wide
-        let trip_count = trip_wide_steps
-        let trip_pass = 1
-      end
+* one pass over the bracket; a one-sided search with a wider reach given goes on beyond its side, once
+let trip_count = 0
+if trip_reach > 0
+  if trip_done = 0
+    if trip_zeros = 0
+      let trip_high = trip_lo
+      let trip_low = trip_lo - trip_reach
+      let trip_count = trip_wide_steps
+    end
+    if trip_ones = 0
+      let trip_low = trip_hi
+      let trip_high = trip_hi + trip_reach
+      let trip_count = trip_wide_steps
     end
   end
+  let trip_reach = 0
 end
 end
 

@@ -39,6 +39,25 @@ def test_trip_outside_bracket_fails(tmp_path, trip):
     assert "Error: trip search found no trip inside the bracket" in log
 
 
+NARROW = [("let trip_lo = -0.02", "let trip_lo = 2m"), ("let trip_hi = 0.02", "let trip_hi = 3m"),
+          ("let trip_steps = 10", "let trip_steps = 4"), ("let trip_wide = 0", "let trip_wide = 10m"),
+          ("let trip_wide_steps = 0", "let trip_wide_steps = 9")]
+
+
+@pytest.mark.parametrize("trip", [2.5e-3, -5.3e-3, 11.7e-3])
+def test_narrow_bracket_reaches_beyond_its_side(tmp_path, trip):
+    # a bracket of 2 to 3 mV with 10 mV of reach on either side
+    log = run_case(tmp_path, "trip_known.sp", [(".param trip_true=3.37m", f".param trip_true={trip}")] + NARROW)
+    assert "Error" not in log
+    assert value(log, "trip") == pytest.approx(trip, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("trip", [14e-3, -9e-3])
+def test_trip_beyond_reach_fails(tmp_path, trip):
+    log = run_case(tmp_path, "trip_known.sp", [(".param trip_true=3.37m", f".param trip_true={trip}")] + NARROW)
+    assert "Error: trip search found no trip inside the bracket" in log
+
+
 def test_unresolved_read_fails(tmp_path):
     # both latch nodes left together, as a stalled latch would
     log = run_case(tmp_path, "trip_known.sp", [("? 0 : v(vdd)", "? 0 : 0"), ("? v(vdd) : 0", "? 0 : 0")])

@@ -18,6 +18,8 @@ set num_threads=1
 let trip_lo = -0.02
 let trip_hi = 0.02
 let trip_steps = 10
+let trip_wide = 0
+let trip_wide_steps = 0
 let trip_tstep = 1e-10
 let trip_tstop = 1e-9
 .include ../../bench/trip_search.inc
