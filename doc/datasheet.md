@@ -109,7 +109,7 @@ The model bench takes every term from decks of the same corner and sample:
 | sigma_n | .noise at the evaluate point, referred through the gain at SAE, the largest of the three temperatures |
 | sigma_T(T) | 300 fixed-seed cells with their bitlines held at the column's static level and their gates at VG from the bias, each cell's imbalance at -20 and 85 C against 27 C |
 
-In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.98 to 1.07 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.07 mV at ss, 1.08 V, 85 C and 1.06 mV at tt, 85 C, lies above the 1 mV of the noise row at points that row's corners do not visit, and it is listed as open.
+In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.95 to 1.06 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.06 mV at ss, 1.08 V, 85 C and 1.03 mV at tt, 85 C, lies above the 1 mV of the noise row at points that row's corners do not visit, and it is listed as open.
 
 The model's t is compared with trip searches of the same run relative to their no-threshold trip. Since the amplifier was redrawn with its injection units away from the clocked nets, the trip lies within a few hundredths of a millivolt of the static balance, and the model's DC terms follow it on both ranges (see the results).
 
@@ -125,7 +125,7 @@ The marked fraction follows 2Q(t/sigma) at every threshold. With the noise and t
 
 ![rm_sa layout](rm_sa_layout.png)
 
-The threshold curves and the offset histogram come from the CI run on commit 052d491, on the first drawing, and have not been regenerated since the redraw. The model curves come from `make datasheet-plots`, which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
+The threshold curves, the offset histogram and the model curves come from `python3 bench/datasheet_plots.py --run` on the sign-off folder of the CI run on commit 17ab47f (`make datasheet-plots` does the same on the project's own sign-off folder), which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
 
 ## Layout and flow
 
