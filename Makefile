@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := $(BUILD)/column_cosim.vvp
 GDS := $(BUILD)/layout/rm_sa.gds
 
-.PHONY: all cosim layout rules lvs-kit plot datasheet-plots demo test unit logic flow signoff extraction crossings clean
+.PHONY: all cosim layout rules lvs-kit plot datasheet-plots demo test unit logic flow signoff extraction split crossings clean
 
 all: cosim layout
 
@@ -66,6 +66,11 @@ extraction:
 		--runs $(BUILD)/signoff/rhombus_mark/spec
 
 test: unit logic rules lvs-kit signoff extraction
+
+# the injected threshold's spread over mismatch, one device group at a time, on the schematic at tt
+split:
+	signoff sim signoff/rhombus_mark.toml balance --corner tt --samples 2 --schematic -j 2 --out $(BUILD)/split_base
+	$(PYTHON) bench/mismatch_split.py $(BUILD)/split_base/spec/balance/tt_sample_1 --seeds 12 -j 8 --work $(BUILD)/split
 
 # every block's shortest bench at the crossings of process, supply and temperature, outside CI
 crossings: cosim layout

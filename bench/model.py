@@ -31,6 +31,11 @@ TRANSFER_STEP = 0.5e-3
 # trip searches, seven steps over +-3 mV, so 0.047 mV
 TRIP_STEPS = 7
 TRIP_HALF_WIDTH = 3e-3
+# The no-threshold trip goes on 3.4 mV further on the side where every read went one way, so it
+# reaches the offset bench's 6.4 mV: at ff_hot sample 2 of the redrawn bias it lay beyond 3 mV from
+# the static balance (`signoff sim` of the model bench, outside CI).
+NONE_WIDE = 3.4e-3
+NONE_WIDE_STEPS = 7
 # The thresholds' searches are bracketed about the model's t, which the trips followed within 0.40 mV
 # at every corner and sample of the CI run on commit 4aeb0af: five steps over +-0.75 mV, and seven
 # more over the next 2.25 mV on the side where every read went one way, so they still reach 3 mV.
@@ -355,7 +360,8 @@ def main():
             print(f"t_{name}_mv = {t * 1e3:.6g}")
 
         # trips of the same sample, the thresholds bracketed about the model's t from the no-threshold trip
-        trip_none = trip_mv(work, "none", NO_THRESHOLD, room_offset - TRIP_HALF_WIDTH)
+        trip_none = trip_mv(work, "none", NO_THRESHOLD, room_offset - TRIP_HALF_WIDTH,
+                            wide=NONE_WIDE, wide_steps=NONE_WIDE_STEPS)
         jobs = {}
         for name, setting in SETTINGS.items():
             shift = thresholds[name] if name.endswith("_p") else -thresholds[name]

@@ -16,14 +16,14 @@ XPGB GB LAT SB VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, PMOS side barely condu
 * shunt sources, on the nodes in precharge and evaluate
 * They carry about half of the read current, so the loads see only the rest and their mismatch counts for less.
 * In the latch each one is parked on VSS, which keeps its stacked mirror from collapsing when a node swings to VDD.
-XMSA1 MSA1 VPB VDD VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 of the reference's 51 fingers
-XMSA2 MSA VPB MSA1 VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 of the reference's 51 fingers
+XMSA1 MSA1 VPB VDD VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 fingers at the reference's finger current
+XMSA2 MSA VPB MSA1 VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 fingers at the reference's finger current
 XCSA USA VPC MSA VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; reference current density
 XSSA SA LAT USA VDD sg13_lv_pmos w=2u l=0.13u ; 0.2 V drop at ss_cold, where SA gives it little gate drive
 XDSA VSS LAT_N USA VDD sg13_lv_pmos w=2u l=0.13u ; parks the shunt in the latch
 
-XMSB1 MSB1 VPB VDD VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 of the reference's 51 fingers
-XMSB2 MSB VPB MSB1 VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 of the reference's 51 fingers
+XMSB1 MSB1 VPB VDD VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 fingers at the reference's finger current
+XMSB2 MSB VPB MSB1 VDD sg13_lv_pmos w=24u l=1u ng=24 ; stacked pair, 24 fingers at the reference's finger current
 XCSB USB VPC MSB VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; reference current density
 XSSB SB LAT USB VDD sg13_lv_pmos w=2u l=0.13u ; 0.2 V drop at ss_cold, where SB gives it little gate drive
 XDSB VSS LAT_N USB VDD sg13_lv_pmos w=2u l=0.13u ; parks the shunt in the latch

@@ -4,7 +4,7 @@ rhombus-mark is a stable-PUF-marking macro for IHP SG13G2, meant for the identif
 
 ```
  IREF ─► rm_bias ─ VG ────────────────────────────────┐ (cell gates)
-            └─ VPB, VPC (wide-swing cascode, 3:51 of the replica read current a unit)
+            └─ VPB, VPC (wide-swing cascode, 3:141 of the replica read current a unit)
                           │
  WL_EN[15:0] ─► rm_wldrv ×16 ─ WL ─► rm_cell ×16 ─ BLA, BLB ─► rm_colsw ─ SA, SB ─► rm_sa ─► DOUT
                                                                                   ▲

@@ -148,3 +148,24 @@ The cause is the host. The first drawing (commit 5266534) and the redrawn one we
 2. `optran` instead of gmin stepping: 491 to 559 iterations against 524. Dropped.
 3. The threshold searches, whose trips lie within 0.1 mV of the predicted shift without mismatch and within 0.40 mV of the model's t with it, bracket 0.75 mV either side in six steps (five in the model bench) and go on 2.25 mV further only when every read went one way, so the reach and each search's step are kept. A threshold run at tt, 27 C took 173 s against 206 s, with the same figures; a planted one-sided bracket on an offset folder went on as meant (12 reads, trip within one step of the wide search). Landed.
 The offset search gains nothing from a narrow bracket, since its trip lies 1.43 mV sigma from the balance it is centred on. CI on a clean clone of commit 17ab47f then took 2669 s: spec check 2191 s, with the threshold bench's runs at 4456 s against 6073 s on 4aeb0af, and faults 412 s. Its ngspice runs add up to 15237 s, about 1900 s of wall time on 8 cores before the faults, so the budget can't be met on this host without dropping runs that the specification asks for. The row stays in the pending list with 2669 s.
+
+## Threshold spread over the bias blocks' mismatch
+On the extraction (threshold bench, 30 samples at tt, commit 5266534, outside CI) t spread 0.96 and 0.98 mV sigma on the high range and 0.54 and 0.50 mV on the low range, and fixed-seed samples left their windows at ss and ff, 1.08 V, 85 C (up to 25.57 and 12.96 mV). The split, by `bench/mismatch_split.py` on the schematic at tt, 27 C: the balance bench's deck with mismatch on in one group at a time (every other device at mm_ok=0), seeds 1 to 12 a group, sigma of each threshold relative to the same sample's no-threshold balance, and in brackets as a share of t. A device whose mismatch is off still draws, so the groups' samples are not those of the run with all mismatch on, and twelve seeds put each sigma within about 20 % (one sigma).
+
+| group | 3 by 3 replica and VG strings, reference of 51 (commit 00dc9a5, the script's groups then naming XMD and XMR) | 24 strings of 6 and 8 by 8 VG strings, reference of 141 |
+|---|---|---|
+| VG diode strings with their select and footer | 0.19 / 0.38 mV (2.1 %) | 0.08 / 0.16 mV (0.8 %) |
+| read replica with its select and footer | 0.37 / 0.74 mV (4.2 %) | 0.14 / 0.29 mV (1.5 %) |
+| PMOS reference and its cascode | 0.03 / 0.06 mV (0.3 %) | 0.02 / 0.04 mV (0.2 %) |
+| unit mirrors, p / n read | 1.4 / 1.9 % low, 1.0 / 0.9 % high | 1.4 / 1.9 % low, 1.0 / 0.9 % high |
+| cascodes and their gate branch, steering, shunts | 0.004 mV or less | 0.004 mV or less |
+| amplifier, column switch, idle cells, drivers | 0.3 to 0.4 % | 0.3 to 0.4 % |
+| all at once, p / n read | 7.0 / 5.6 % low, 6.0 / 6.1 % high | 2.4 / 4.1 % low, 2.4 / 2.6 % high |
+
+Figures are low / high range where one share serves both. The cascodes, steering and shunts act on both sides or only on the mirror's drain, so they cancel in a threshold taken against the same sample's no-threshold point. The unit mirrors sit in the drawn rm_sa and are unchanged; they are now the largest share of the low range. Attempts, each measured with the balance bench over the three CI corners at -20, 27 and 85 C and the twelve crossings of `bench/crossings.toml` (static balance, mismatch-free, schematic):
+1. Twelve strings of twelve cell devices and eight strings of eight VG units (reference 51 fingers, then 49 to centre): over 30 seeds at tt the high range spread 2.2 and 2.5 % and the low range 2.7 and 3.2 %, but t ran from 17.19 mV (sf, 1.32 V, -20 C) to 22.17 mV (fs, 1.08 V, 85 C). Long strings average away the drain dependence that the read cell has, so t fell 14 % from 1.08 to 1.32 V, and a span of 1.29 leaves no reference that keeps both extremes times (1 +- 3 sigma) inside the window for a sigma above 2.3 %. A threshold run at tt also took 330 s against 229 s.
+2. 24 strings of six (I_rep about 2.9 times the cell's side current, reference 144 then 139 fingers) with the select and footer scaled to that current (0.9 um): t ran from 23.55 to 29.80 mV at 139 fingers, a span of 1.27.
+3. 24 strings of six with one cell side's select and footer (0.3 um): the footer's drop at 2.9 times the current falls as VDD rises, so I_rep follows the cell's supply dependence, and the span fell to 1.20, but the replica's drain sat at 0.218 V at ss, 1.08 V, -20 C against the 0.3 V of the replica_drain row.
+4. As 3, with the select scaled to the current (0.9 um) and the footer kept: the drain keeps 0.340 V at ss, 1.08 V, -20 C, and t spans 1.19. With the reference at 141 fingers the mismatch-free static balance runs from 18.06 to 21.50 mV (high) and 9.03 to 10.77 mV (low), so the extremes stay inside the windows for a sigma of t up to 3.8 % (high) and 5.4 % (low). This landed.
+
+The cost: I_rep is 16.5 to 21.5 uA over the corners instead of about 6 uA, and the bias holds 208 series-parallel devices instead of 18, which lengthens every transient deck.
