@@ -546,10 +546,13 @@ crossings on the extraction.
        mismatch, mostly from the replica and the VG strings, and fixed-seed samples
        leave their windows at ss and ff, 1.08 V, 85 C on the extraction.
      - serious
-     - *open*. Larger replica and VG arrays, the split measured and the threshold
-       centred are the next piece of work. The dynamic share is gone (RV-1).
-     - ``threshold_mismatch_*`` rows at the CI corners: 8.96 to 10.80 (low) and 17.74 to 21.72 mV
-       (high), CI on commit 4aeb0af.
+     - The read replica is 24 strings of six cell devices beneath one cell side's
+       footer, the VG diode eight strings of eight units, and the reference 141
+       fingers. Over 30 samples at tt on the extraction the sigma of t is 0.211
+       and 0.253 mV (low) and 0.347 and 0.422 mV (high), against 0.54 and 0.98 mV.
+     - 30-sample threshold run at tt, 27 C on the extraction (``signoff sim``,
+       commit 187e4dc, outside CI); ``threshold_mismatch_*`` rows at the extremes:
+       8.55 to 10.62 mV (low) and 17.39 to 21.52 mV (high) (CI on commit 187e4dc).
    * - RV-9
      - layout/rm_sa.py (1027 lines) routed every net with its own channel router.
      - serious
@@ -579,21 +582,31 @@ the recorded figures.
      - Once static, the mismatch-free high range is the static balance (16.95 to
        20.82 mV), which leaves too little room for a 3-sigma spread of t.
      - serious
-     - *open*, with RV-8: the reference centred and the spread of t cut.
-     - ``balance_*`` and ``threshold_*`` rows: 16.95 to 20.82 mV (high range, CI on
-       commit 4aeb0af).
+     - The replica's footer of one cell side carries 2.9 times its current, so
+       I_rep follows the cell's supply dependence and the mismatch-free static
+       balance spans 18.06 to 21.50 mV (high) and 9.03 to 10.77 mV (low) over the
+       CI corners at three temperatures and the twelve crossings, a ratio of 1.19
+       against 1.29 with long strings. Each extreme times (1 +- 3 sigma/t) of the
+       worse read: 16.87 to 22.92 mV and 8.31 to 11.63 mV.
+     - Balance bench over the CI corners and the crossings (``signoff sim``,
+       commit 187e4dc); ``balance_*`` rows 9.03 to 10.61 and 18.06 to 21.20 mV (CI on commit 187e4dc).
    * - R8-2
      - A larger read replica alone can't reach that sigma. The VG strings and the
        unit mirrors weigh as much.
      - serious
-     - *open*, with RV-8.
-     - ``signoff/pending`` once the split is measured.
+     - Split measured with ten or more samples a group before and after: replica
+       4.2 to 1.5 %, VG strings 2.1 to 0.8 %, unit mirrors unchanged at 0.9 to
+       1.9 %, now the largest share of the low range. The unit mirrors of the drawn
+       rm_sa are not enlarged: the sigma of t meets 0.48 and 0.38 mV with them.
+     - ``make split`` (seeds 1 to 12 a group, schematic, tt), table in
+       ``doc/failures.md``.
    * - R8-3
      - The threshold mismatch rows run at each corner's own temperature, mid-window.
      - serious
-     - *open*, with RV-8: the nine runs to move to tt at 27 C, ss_cold at 85 C and
-       ff_hot at -20 C.
-     - ``threshold_mismatch_*`` rows.
+     - The nine runs sit at tt, 27 C, at ss, 1.08 V, 85 C and at ff, 1.32 V,
+       -20 C, three samples each, held to the windows.
+     - ``threshold_mismatch_*_tt``, ``_ss_hot`` and ``_ff_cold`` rows: 8.55 to 10.62 mV (low) and 17.39 to 21.52 mV (high) (CI on
+       commit 187e4dc).
    * - R8-4
      - The flow's constraint took SAE to DOUT at ss_cold (3.72 ns) after a 0.7 ns
        allowance for clock to SAE. At ss, 1.08 V, 85 C on the extraction SAE to DOUT
@@ -610,9 +623,14 @@ the recorded figures.
      - The planted fault short_replica_strings no longer applies once the replica
        grows, and one shorted device of N moves t by N/(N-1) only.
      - serious
-     - *open*, with RV-8: the fault goes with the new replica as the same defect at
-       the same size.
-     - ``short_replica_strings`` in CI, caught by ``marked_high``.
+     - The fault shortens every replica string to four devices of six, two thirds.
+       Beneath the footer that raises I_rep 1.30 times, not 1.5, and marked_high
+       stays at 0.410 to 0.423, so the fault escapes that row and stands as a
+       listed miss. The same patch, as ``short_replica_strings_window``, fails
+       ``balance_high_p`` (26.29 mV at ss_cold, 85 C).
+     - The fault check in CI: ``short_replica_strings`` escapes with marked_high 0.410 to 0.423,
+       ``short_replica_strings_window`` caught at 26.29 mV (CI on commit 187e4dc); ``signoff/pending``
+       (rhombus_mark:faults:short_replica_strings).
 
 Review of the CI time and the offset's stretch row
 --------------------------------------------------
@@ -641,8 +659,9 @@ drawings; the figures name those runs.
        1.64, seeds 1 to 30), latch pairs of twice the area 1.43 mV over 90 seeds,
        no wire capacitance 1.46 mV, a 4/0.5 um PMOS pair 1.63 mV. The trip's share
        beyond the static balance (1.43 mV) is not the latch pairs'.
-     - ``offset_sigma_stretch``: 1.64 to 1.86 mV (CI on commit 17ab47f);
-       ``signoff/pending`` (offset_stretch).
+     - ``offset_sigma_stretch``: 1.64 to 1.86 mV (CI on commit 17ab47f), 1.84 to
+       2.10 mV on commit 187e4dc, whose larger bias gives every seed a new draw of
+       the amplifier; ``signoff/pending`` (offset_stretch).
    * - CT-1
      - .ci/run took 2995 s on a clean clone of commit 4aeb0af and 3284 s at the
        landing of e0658b5, against 1800 s.
@@ -655,4 +674,5 @@ drawings; the figures name those runs.
        (no gain) were dropped; the threshold searches bracketed at 0.75 mV landed
        (206 to 173 s a threshold run at tt, 27 C).
      - CI on a clean clone of commit 17ab47f: 2669 s, spec check 2191 s (2444 s on
-       4aeb0af); ``signoff/pending`` (ci_budget).
+       4aeb0af); on commit 187e4dc, with 208 bias devices where there were 18,
+       3278 s, spec check 2710 s; ``signoff/pending`` (ci_budget).

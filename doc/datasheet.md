@@ -55,7 +55,7 @@ P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 17ab47f (SIGNOFF PASS), at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Figures marked outside CI name their own run.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 187e4dc (SIGNOFF OPEN: all 51 rows passed, and the only open item is the planted fault short_replica_strings, which escapes its row and is listed in `signoff/pending`), at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Figures marked outside CI name their own run.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
@@ -63,38 +63,55 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | marked cells of 16, high range | 1 to 15 | 7 to 9 | every corner | extracted |
 | minority of ones and zeros in read-back | at least 1 | 7 to 8 | every corner | extracted |
 | marked-cell error rate, high range, enrolled at 27 C, read at -20 and 85 C, 4e6 cells | 1e-3 | 0 (no error) | 2 samples a corner | model |
-| marked fraction, high range | at least 0.40 | 0.458 to 0.566 | lowest at ss_cold | model |
+| marked fraction, high range | at least 0.40 | 0.526 to 0.545 | lowest at ss_cold | model |
 | marked-cell error rate, low range, 1e6 cells (stretch) | 1e-4 | 0 (no error) | 2 samples a corner | model |
-| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.07 mV | worst at tt | model and extracted |
-| the same, high range | 1 mV | 0.02 to 0.12 mV | worst at tt | model and extracted |
+| model threshold against the extracted trip, low range, worse side | 1 mV | 0.02 to 0.07 mV | worst at ss_cold | model and extracted |
+| the same, high range | 1 mV | 0.02 to 0.12 mV | worst at ss_cold | model and extracted |
 | model's marked fraction against 2Q(t/sigma), 10 and 20 mV | 2% | 1.11% | 1e6 and 4e6 cells | model |
 | model's error rate with 5 mV noise against integration | 20% | 1.44% | both ranges | model |
-| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.64 to 1.86 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt, outside CI) | extracted |
-| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 8.46 to 10.41 mV | every corner at -20, 27, 85 C | extracted |
-| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 16.96 to 20.79 mV | lowest at ff_hot, -20 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.95 mV | worst at ff_hot | extracted |
+| offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.84 to 2.10 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt on commit 972648c, outside CI) | extracted |
+| injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.02 to 10.59 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.07 to 21.16 mV | lowest at ff_hot, -20 C | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.96 mV | worst at ff_hot | extracted |
 | read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 29.7 uA | tt | extracted |
+| supply current with IREF, reading at 10 MHz | 100 uA | 43.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
 | hold slack | at least 0 | 0.103 ns | fast | flow |
 | routing and antenna violations | 0 | 0 | | flow |
-| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.91 to 10.70 mV | 3 samples a corner | extracted |
-| the same, high range | 16 to 24 mV | 17.74 to 21.36 mV | 3 samples a corner | extracted |
-| static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 8.48 to 10.42 mV | every corner at -20, 27, 85 C | extracted |
-| the same, high range | 16 to 24 mV | 16.95 to 20.82 mV | lowest at ff_hot, -20 C | extracted |
-| common mode at the start of evaluate against its held level | 50 mV | 0.7 to 47.0 mV | worst at ff_hot | extracted |
-| common mode at the start of the first read after the settling wait | 50 mV | 1.6 to 13.1 mV | worst at ss_cold | extracted |
-| transient trip against the static balance, low range | 0.5 mV | 0.012 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
-| transient trip against the static balance, high range | 1 mV | 0.012 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
+| injected threshold with mismatch, relative to the same sample's no-threshold trip, low range | 7.5 to 12.5 mV | 8.55 to 10.62 mV | 3 samples at each extreme: tt, 27 C; ss, 1.08 V, 85 C; ff, 1.32 V, -20 C | extracted |
+| the same, high range | 16 to 24 mV | 17.39 to 21.52 mV | 3 samples at each extreme | extracted |
+| static balance point of a held evaluate, low range | 7.5 to 12.5 mV | 9.03 to 10.61 mV | every corner at -20, 27, 85 C | extracted |
+| the same, high range | 16 to 24 mV | 18.06 to 21.20 mV | lowest at ff_hot, -20 C | extracted |
+| common mode at the start of evaluate against its held level | 50 mV | 0.5 to 47.2 mV | worst at ff_hot | extracted |
+| common mode at the start of the first read after the settling wait | 50 mV | 1.7 to 12.6 mV | worst at ss_cold | extracted |
+| transient trip against the static balance, low range | 0.5 mV | 0.015 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
+| transient trip against the static balance, high range | 1 mV | 0.035 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
 | read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
 | trip after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
-| read replica's drain | at least 0.3 V | 0.315 to 0.671 V | lowest at ss_cold, -20 C | extracted |
+| read replica's drain | at least 0.3 V | 0.340 to 0.677 V | lowest at ss_cold, -20 C | extracted |
+| VG, VPB and VPC at the end of the 64-cycle power-up wait, against their settled level | 0.5, 0.5 and 5 mV | 0.043, 0.013 and 0.037 mV at most | worst at ff_hot | extracted |
+| cascode gate of a unit switched on, against VPC, at the end of the 40-cycle wait | 5 mV | 0.0004 to 0.0092 mV | worst at ff_hot | extracted |
 | SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
 | rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 
 The source column says where a figure comes from. "extracted" is the column with rm_sa simulated from its C-only extraction and the other blocks from their SPICE netlists with estimated wire loads. "model" is the real-number model in model/rm_model.sv, whose terms come from decks that the model bench runs on the extracted column at the same corner and sample. "RTL" and "flow" are the controller in Icarus and through the kit's stock OpenROAD flow.
+
+## Threshold over mismatch
+
+The bias blocks' own mismatch moves t for every cell of a column alike. Over 30 fixed-seed samples at tt, 27 C on the extracted column, every device mismatched but the read cell, each threshold relative to the same sample's no-threshold trip (`signoff sim signoff/rhombus_mark.toml threshold --corner tt --at temp=27 --samples 30`, commit 187e4dc, outside CI):
+
+| range | read | mismatch-free | mean | sigma of t | sigma / t | spread |
+|---|---|---|---|---|---|---|
+| low | p | 9.57 mV | 9.50 mV | 0.211 mV | 2.22 % | 9.11 to 9.95 mV |
+| low | n | 9.57 mV | 9.54 mV | 0.253 mV | 2.65 % | 9.08 to 9.99 mV |
+| high | p | 19.17 mV | 19.16 mV | 0.347 mV | 1.81 % | 18.43 to 19.79 mV |
+| high | n | 19.17 mV | 19.17 mV | 0.422 mV | 2.20 % | 18.39 to 19.89 mV |
+
+The mismatch-free static balance runs from 18.06 mV (ff, 1.32 V, -20 C, extracted) to 21.50 mV (fs, 1.08 V, 85 C, schematic) on the high range and from 9.03 to 10.77 mV on the low range, over the three CI corners at -20, 27 and 85 C and the twelve crossings of `bench/crossings.toml` (balance bench, `signoff sim`, commit 187e4dc). Each extreme times (1 +- 3 sigma/t) of the worse read gives 16.87 to 22.92 mV (high) and 8.31 to 11.63 mV (low), inside 16 to 24 and 7.5 to 12.5 mV.
+
+The split by `make split` (the balance deck on the schematic at tt with mismatch in one group at a time, seeds 1 to 12 a group; `doc/failures.md` has the table): read replica 1.5 %, unit mirrors of rm_sa 1.4 and 1.9 % on the low range and 1.0 and 0.9 % on the high range, VG strings 0.8 %, amplifier and column 0.3 to 0.4 %, PMOS reference 0.2 %; cascodes, steering and shunts cancel against the no-threshold point. The replica is 24 strings of six cell devices beneath one cell side's footer, the VG diode eight strings of eight units, and the reference mirror 141 fingers, which centres the span. The shunts follow the reference's finger current: in a held evaluate with no threshold at tt, 27 C (schematic, mismatch off) they carry 3.07 uA a side against 2.87 uA on the 3 by 3 bias (+7 %), and the diode loads 3.13 against 3.16 uA, while the offset, noise and read rows hold in the CI run on commit 187e4dc. I_rep is 15.8 to 21.5 uA at the five points where it was read (tt, 27 C; ss, 1.08 V at -20 and 85 C; sf and fs, 1.08 V, -20 C).
 
 ## The model
 
@@ -109,7 +126,7 @@ The model bench takes every term from decks of the same corner and sample:
 | sigma_n | .noise at the evaluate point, referred through the gain at SAE, the largest of the three temperatures |
 | sigma_T(T) | 300 fixed-seed cells with their bitlines held at the column's static level and their gates at VG from the bias, each cell's imbalance at -20 and 85 C against 27 C |
 
-In the run above sigma_T is 0.31 to 0.35 mV at -20 C and 0.50 to 0.55 mV at 85 C, and sigma_n is 0.95 to 1.06 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.06 mV at ss, 1.08 V, 85 C and 1.03 mV at tt, 85 C, lies above the 1 mV of the noise row at points that row's corners do not visit, and it is listed as open.
+In the run above sigma_T is 0.32 to 0.35 mV at -20 C and 0.51 to 0.55 mV at 85 C, and sigma_n is 0.95 to 1.04 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.04 mV at ss, 1.08 V, 85 C and 1.02 mV at tt, 85 C, lies above the 1 mV of the noise row at points that row's corners do not visit, and it is listed as open.
 
 The model's t is compared with trip searches of the same run relative to their no-threshold trip. Since the amplifier was redrawn with its injection units away from the clocked nets, the trip lies within a few hundredths of a millivolt of the static balance, and the model's DC terms follow it on both ranges (see the results).
 
@@ -125,7 +142,7 @@ The marked fraction follows 2Q(t/sigma) at every threshold. With the noise and t
 
 ![rm_sa layout](rm_sa_layout.png)
 
-The threshold curves, the offset histogram and the model curves come from `python3 bench/datasheet_plots.py --run` on the sign-off folder of the CI run on commit 17ab47f (`make datasheet-plots` does the same on the project's own sign-off folder), which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
+The threshold curves, the offset histogram and the model curves come from `python3 bench/datasheet_plots.py --run` on the sign-off folder of the CI run on commit 187e4dc (`make datasheet-plots` does the same on the project's own sign-off folder), which runs the model at 5e5 cells a point with the terms of that run's tt sample 1. The layout plot comes from `make plot`.
 
 ## Layout and flow
 

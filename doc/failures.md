@@ -128,7 +128,7 @@ The model bench takes the threshold from DC terms of the same sample at 27 C: th
 The cause is the share of the threshold that the transient adds at SAE, the one the static_threshold rows stand for. model_threshold_high stays in the pending list with its best figure until that share is removed from the circuit.
 
 ## Noise at ss, 1.08 V, 85 C on the extraction
-The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners do not. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read. On the redrawn amplifier the same deck reads up to 1.07 mV there, and 1.06 mV at tt and 85 C (CI run on commit 4aeb0af). The CI run on commit 17ab47f reads 1.05 and 1.06 mV there, and 1.03 mV at tt and 85 C.
+The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners do not. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read. On the redrawn amplifier the same deck reads up to 1.07 mV there, and 1.06 mV at tt and 85 C (CI run on commit 4aeb0af). The CI run on commit 17ab47f reads 1.05 and 1.06 mV there, and 1.03 mV at tt and 85 C. With the larger bias (CI run on commit 187e4dc) it reads 1.04 mV there and 1.02 mV at tt and 85 C.
 
 ## CI over its budget with the model
 The first CI run with the model bench (commit c3a79de) took 1902 s against 1800 s. Its spec check took 1290 s and its planted faults 569 s, of which the fault short_replica_strings took about 560 s: a fault reruns its row's corners one after another, and each model run (165 to 212 s) kept one core busy with its decks in series while six others idled. The model bench now runs the decks that need no result of each other side by side (the three temperatures' static decks, the four threshold trips once the no-threshold trip is known, the temperature shift beside them, and both ranges' model runs), which brought a model run at ss_cold to about 96 s of wall time alone. CI on commit 1dbd3d9 then took 1720 s (spec 1410 s, faults 259 s). The offset bench then dropped its two gain transients, since the noise and model benches give the gain at the decision and its balance sweep gives the held stage's gain.
@@ -166,6 +166,9 @@ Figures are low / high range where one share serves both. The cascodes, steering
 1. Twelve strings of twelve cell devices and eight strings of eight VG units (reference 51 fingers, then 49 to centre): over 30 seeds at tt the high range spread 2.2 and 2.5 % and the low range 2.7 and 3.2 %, but t ran from 17.19 mV (sf, 1.32 V, -20 C) to 22.17 mV (fs, 1.08 V, 85 C). Long strings average away the drain dependence that the read cell has, so t fell 14 % from 1.08 to 1.32 V, and a span of 1.29 leaves no reference that keeps both extremes times (1 +- 3 sigma) inside the window for a sigma above 2.3 %. A threshold run at tt also took 330 s against 229 s.
 2. 24 strings of six (I_rep about 2.9 times the cell's side current, reference 144 then 139 fingers) with the select and footer scaled to that current (0.9 um): t ran from 23.55 to 29.80 mV at 139 fingers, a span of 1.27.
 3. 24 strings of six with one cell side's select and footer (0.3 um): the footer's drop at 2.9 times the current falls as VDD rises, so I_rep follows the cell's supply dependence, and the span fell to 1.20, but the replica's drain sat at 0.218 V at ss, 1.08 V, -20 C against the 0.3 V of the replica_drain row.
-4. As 3, with the select scaled to the current (0.9 um) and the footer kept: the drain keeps 0.340 V at ss, 1.08 V, -20 C, and t spans 1.19. With the reference at 141 fingers the mismatch-free static balance runs from 18.06 to 21.50 mV (high) and 9.03 to 10.77 mV (low), so the extremes stay inside the windows for a sigma of t up to 3.8 % (high) and 5.4 % (low). This landed.
+4. As 3, with the select scaled to the current (0.9 um) and the footer kept: the drain keeps 0.340 V at ss, 1.08 V, -20 C, and t spans 1.19. With the reference at 141 fingers the mismatch-free static balance runs from 18.06 to 21.50 mV (high) and 9.03 to 10.77 mV (low), so the extremes stay inside the windows for a sigma of t up to 3.8 % (high) and 5.4 % (low). This landed. The shunts follow the reference's finger current and carry 3.07 uA a side against 2.87 uA before (+7 %, held evaluate at tt, 27 C, schematic, mismatch off); the offset, noise and read rows hold in the CI run on commit 187e4dc.
 
-The cost: I_rep is 16.5 to 21.5 uA over the corners instead of about 6 uA, and the bias holds 208 series-parallel devices instead of 18, which lengthens every transient deck.
+The cost: I_rep is 15.8 to 21.5 uA at tt, 27 C, at ss, 1.08 V, -20 and 85 C, and at sf and fs, 1.08 V, -20 C, instead of about 6 uA, and the bias holds 208 series-parallel devices instead of 18, which lengthens every transient deck.
+
+## No-threshold trip beyond the model bench's bracket
+With the new bias every device after rm_bias draws other mismatch numbers for the same seed, so each fixed-seed sample is a new amplifier. At ff_hot sample 2 the model bench's no-threshold trip lay more than 3 mV from the static balance, every read of its search went one way, and the bench stopped (`signoff sim` of the model bench at ff_hot, two samples, outside CI). The search now goes on 3.4 mV further on that side, in seven more steps, as the threshold searches do, so it reaches the offset bench's 6.4 mV; the same run then gave marked_high 0.536 and 0.545 and model thresholds within 0.07 mV of the trips.
