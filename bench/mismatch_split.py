@@ -7,8 +7,9 @@ with fixed seeds. Each threshold is taken relative to the same sample's no-thres
     low_p_rel = low_p_static - offset_static      low_n_rel = low_n_static + offset_static
 
 and likewise for the high range. Prints, for each group, the sigma of each relative threshold over
-its seeds and that sigma as a share of the mismatch-free threshold. A device whose mismatch is off
-still draws its numbers, so the groups' draws are not the same samples as a run with all mismatch on.
+its seeds and that sigma as a share of the mismatch-free threshold. With mismatch off on some devices
+the others draw other numbers for the same seed (the groups' shifts do not add up to the run with all
+mismatch on, sample by sample), so each group is a sample of its own.
 
     python3 bench/mismatch_split.py RUN_FOLDER --seeds 12 -j 6 [--groups replica,vg_diode]
 """

@@ -41,11 +41,11 @@ XRG IREF VG VSS rppd w=0.5u l=19u $ 10 kOhm, filter with the bypass
 XCG VG VSS cap_cmim w=16u l=16u $ 0.38 pF, settles inside the 64-cycle wait
 
 * replica read current, 24 strings of six cell devices: 144 devices average the mismatch to about
-* 1.3 % of t. I_rep is about 2.9 times the cell's side current, and the reference grows with it.
+* 1.5 % of t. I_rep is about 2.9 times the cell's side current, and the reference grows with it.
 * The footer stays that of one cell side, so at 2.9 times its current its drop falls as VDD rises,
 * and I_rep rises with VDD as the cell's current does through its drain: t spans 19 % over the
-* corners and crossings, against 29 % with twelve strings of twelve and 27 % with the footer scaled
-* to the current. The select is scaled, so the replica's drain keeps 0.34 V at ss, 1.08 V, -20 C.
+* corners and crossings, against 29 % with twelve strings of twelve and 27 % with select and footer
+* scaled to the current. The select is scaled, so the replica's drain keeps 0.34 V at ss, 1.08 V, -20 C.
 XSR VPB VDD DR VSS sg13_lv_nmos w=0.9u l=0.13u $ one side's select scaled to I_rep, drain above 0.3 V
 XR1 DR VG SR VSS rm_bias_replica
 XR2 DR VG SR VSS rm_bias_replica

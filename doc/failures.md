@@ -150,7 +150,7 @@ The cause is the host. The first drawing (commit 5266534) and the redrawn one we
 The offset search gains nothing from a narrow bracket, since its trip lies 1.43 mV sigma from the balance it is centred on. CI on a clean clone of commit 17ab47f then took 2669 s: spec check 2191 s, with the threshold bench's runs at 4456 s against 6073 s on 4aeb0af, and faults 412 s. Its ngspice runs add up to 15237 s, about 1900 s of wall time on 8 cores before the faults, so the budget can't be met on this host without dropping runs that the specification asks for. The row stays in the pending list with 2669 s.
 
 ## Threshold spread over the bias blocks' mismatch
-On the extraction (threshold bench, 30 samples at tt, commit 5266534, outside CI) t spread 0.96 and 0.98 mV sigma on the high range and 0.54 and 0.50 mV on the low range, and fixed-seed samples left their windows at ss and ff, 1.08 V, 85 C (up to 25.57 and 12.96 mV). The split, by `bench/mismatch_split.py` on the schematic at tt, 27 C: the balance bench's deck with mismatch on in one group at a time (every other device at mm_ok=0), seeds 1 to 12 a group, sigma of each threshold relative to the same sample's no-threshold balance, and in brackets as a share of t. A device whose mismatch is off still draws, so the groups' samples are not those of the run with all mismatch on, and twelve seeds put each sigma within about 20 % (one sigma).
+On the extraction (threshold bench, 30 samples at tt, commit 5266534, outside CI) t spread 0.96 and 0.98 mV sigma on the high range and 0.54 and 0.50 mV on the low range, and fixed-seed samples left their windows at ss and ff, 1.08 V, 85 C (up to 25.57 and 12.96 mV). The split, by `bench/mismatch_split.py` on the schematic at tt, 27 C: the balance bench's deck with mismatch on in one group at a time (every other device at mm_ok=0), seeds 1 to 12 a group, sigma of each threshold relative to the same sample's no-threshold balance, and in brackets as a share of t. With mismatch off on some devices the others draw other numbers for the same seed (the groups' shifts do not add up to the run with all mismatch on, sample by sample), so each group is a sample of its own, and twelve seeds put each sigma within about 20 % (one sigma).
 
 | group | 3 by 3 replica and VG strings, reference of 51 (commit 00dc9a5, the script's groups then naming XMD and XMR) | 24 strings of 6 and 8 by 8 VG strings, reference of 141 |
 |---|---|---|
