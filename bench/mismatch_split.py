@@ -14,6 +14,7 @@ mismatch on, sample by sample), so each group is a sample of its own.
     python3 bench/mismatch_split.py RUN_FOLDER --seeds 12 -j 6 [--groups replica,vg_diode]
 """
 import argparse
+import os
 import re
 import shutil
 import statistics
@@ -87,9 +88,8 @@ def run_one(base, work, group, seed, cells):
         raise SystemExit(f"{base}/run.sp: no single seed option")
     (folder / "run.sp").write_text(deck)
     shutil.copy(base.parent.parent.parent / "spice" / ".spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, env={"PDK": "ihp-sg13g2", "PATH": "/usr/bin:/bin:/usr/local/bin",
-                                          "HOME": str(folder)})
+    env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     values = {}
     for name in FIGURES:
