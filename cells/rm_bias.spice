@@ -1,6 +1,6 @@
 * rhombus-mark bias: VG from IREF, injection reference VPB and VPC
-* VG and the read replica are series-parallel arrays of unit devices. An array of n by n units keeps
-* the unit's W/L, so its current, and averages the units' mismatch by n.
+* VG and the read replica are series-parallel arrays of unit devices. An array of m strings of n
+* units has m/n times the unit's W/L, and it averages the units' mismatch over m*n devices.
 
 * one VG diode string: eight units in series, gates on the string's top
 .subckt rm_bias_diode D G S VSS
