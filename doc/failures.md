@@ -162,7 +162,7 @@ On the extraction (threshold bench, 30 samples at tt, commit 5266534, outside CI
 | amplifier, column switch, idle cells, drivers | 0.3 to 0.4 % | 0.3 to 0.4 % |
 | all at once, p / n read | 7.0 / 5.6 % low, 6.0 / 6.1 % high | 2.4 / 4.1 % low, 2.4 / 2.6 % high |
 
-Figures are low / high range where one share serves both. The cascodes, steering and shunts act on both sides or only on the mirror's drain, so they cancel in a threshold taken against the same sample's no-threshold point. The unit mirrors sit in the drawn rm_sa and are unchanged; they are now the largest share of the low range. Attempts, each measured with the balance bench over the three CI corners at -20, 27 and 85 C and the twelve crossings of `bench/crossings.toml` (static balance, mismatch-free, schematic):
+Figures are low / high range where one share serves both. The cascodes, steering and shunts act on both sides or only on the mirror's drain, so they cancel in a threshold taken against the same sample's no-threshold point. The unit mirrors sit in the drawn rm_sa and are unchanged; they are now the largest share of the low range. Attempts, each measured with the balance bench over the three CI corners at -20, 27 and 85 C and the twelve crossings of `bench/crossings.toml` (static balance, mismatch-free; the CI corners on the extracted rm_sa, the crossings on its schematic):
 1. Twelve strings of twelve cell devices and eight strings of eight VG units (reference 51 fingers, then 49 to centre): over 30 seeds at tt the high range spread 2.2 and 2.5 % and the low range 2.7 and 3.2 %, but t ran from 17.19 mV (sf, 1.32 V, -20 C) to 22.17 mV (fs, 1.08 V, 85 C). Long strings average away the drain dependence that the read cell has, so t fell 14 % from 1.08 to 1.32 V, and a span of 1.29 leaves no reference that keeps both extremes times (1 +- 3 sigma) inside the window for a sigma above 2.3 %. A threshold run at tt also took 330 s against 229 s.
 2. 24 strings of six (I_rep about 2.9 times the cell's side current, reference 144 then 139 fingers) with the select and footer scaled to that current (0.9 um): t ran from 23.55 to 29.80 mV at 139 fingers, a span of 1.27.
 3. 24 strings of six with one cell side's select and footer (0.3 um): the footer's drop at 2.9 times the current falls as VDD rises, so I_rep follows the cell's supply dependence, and the span fell to 1.20, but the replica's drain sat at 0.218 V at ss, 1.08 V, -20 C against the 0.3 V of the replica_drain row.
