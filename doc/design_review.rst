@@ -676,3 +676,22 @@ drawings; the figures name those runs.
      - CI on a clean clone of commit 17ab47f: 2669 s, spec check 2191 s (2444 s on
        4aeb0af); on commit 187e4dc, with 208 bias devices where there were 18,
        3278 s, spec check 2710 s; ``signoff/pending`` (ci_budget).
+
+Review of the datasheet's conditions
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DS-1
+     - Timing, read-history and supply-current statements named no input, threshold
+       or row drive.
+     - minor
+     - Each now names 5 mV, the no-threshold read or the bench's row drive.
+     - None; read from the decks. No bench covers the wider conditions.

@@ -38,15 +38,18 @@ set outside [at_mean_arrival clk]
 # SAE to DOUT loop through the column macro
 #
 # SAE leaves its flop on one edge and DOUT is sampled on the next. The clock to SAE path gets
-# sae_budget, and the macro's worst SAE to DOUT delay follows it. The read bench delays SAE by the
-# same budget, so the two together must leave DOUT valid 0.5 ns before the sampling edge. DOUT stays
-# valid until PRE_N falls, and PRE_N is launched by the sampling edge itself, so hold counts on clock
-# to PRE_N plus the macro's PRE_N to DOUT reset.
+# sae_budget, and the macro's SAE to DOUT delay for a 5 mV input follows it. The read bench delays
+# SAE by the same budget, so the two together must leave DOUT valid 0.5 ns before the sampling
+# edge. DOUT stays valid until PRE_N falls, and PRE_N is launched by the sampling edge itself, so
+# hold counts on clock to PRE_N plus the macro's PRE_N to DOUT reset.
 #
 # sae_to_dout is the read bench's worst over tt, ss_cold, ff_hot and ss at 1.08 V and 85 C, on the
 # extraction of rm_sa as drawn by layout/rm_sa.py. The last gives it: 3.27 ns from `signoff sim
 # signoff/rhombus_mark.toml read --corner ss_cold --at vdd=1.08 --at temp=85`, where ss_cold itself
 # gives about 3.0 ns. The read bench prints it at the three CI corners as read.sae_to_dout_ns.
+# The read bench reads only 5 mV inputs. A read nearer its trip resolves later, and one within a
+# fraction of a millivolt of it can miss the sampling edge and be taken as 0, which only moves the
+# marking of a cell that close to +t or -t; this bound does not cover such reads.
 set sae_budget 0.5
 set sae_to_dout 3.32
 set pre_n_to_dout_reset 0.2

@@ -30,7 +30,7 @@ The amplifier rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with ev
 | each cascode-gate net in all | 68.9 to 75.7 fF | 15.6 to 17.3 fF |
 | SA, SB in all | 32.79, 32.78 fF | 42.28, 42.32 fF |
 
-The first drawing's figures come from `signoff run signoff/rm_sa.toml` and `python3 layout/extraction.py --couplings` on commit 5266534, this drawing's from the same inside `.ci/run` on commit 17ab47f (`make extraction`). The longer latch-node wiring slowed the decision, so the PMOS latch pair is now 6/0.3 um instead of 4/0.5 um. XA and XB are cleared in precharge, and USA and USB run apart, so that a latched answer leaves no charge for the next read.
+The first drawing's figures come from `signoff run signoff/rm_sa.toml` and `python3 layout/extraction.py --couplings` on commit 5266534, this drawing's from the same inside `.ci/run` on commit 17ab47f (`make extraction`). The longer latch-node wiring slowed the decision, so the PMOS latch pair is now 6/0.3 um instead of 4/0.5 um. XA and XB are cleared in precharge, and USA and USB run apart, so that a latched answer leaves no charge in the latch for the next read with no threshold (the read-history row below). On a thresholded read the previous answer still moves the trip, through the injecting unit's mirror and cascode sources (see the paragraph after the results).
 
 ![rm_sa layout](doc/rm_sa_layout.png)
 
@@ -54,8 +54,8 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.02 to 10.59 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.07 to 21.16 mV | lowest at ff_hot, -20 C | extracted |
 | input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.96 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 43.7 uA | tt | extracted |
+| read cycle, worse of both answers, 5 mV at the input, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz, the row on only for each read's 5 ns of precharge and 10 ns of evaluate (held on, as rm_ctrl holds it, the macro draws more) | 100 uA | 43.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
@@ -70,14 +70,14 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | transient trip against the static balance, low range | 0.5 mV | 0.015 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
 | transient trip against the static balance, high range | 1 mV | 0.035 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
 | read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
+| trip of a read with no threshold after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
 | read replica's drain | at least 0.3 V | 0.340 to 0.677 V | lowest at ss_cold, -20 C | extracted |
 | VG, VPB and VPC at the end of the 64-cycle power-up wait, against their settled level | 0.5, 0.5 and 5 mV | 0.043, 0.013 and 0.037 mV at most | worst at ff_hot | extracted |
 | cascode gate of a unit switched on, against VPC, at the end of the 40-cycle wait | 5 mV | 0.0004 to 0.0092 mV | worst at ff_hot | extracted |
-| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
+| SAE at the pin to DOUT, 5 mV at the input, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
 | rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 
-The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The marked-cell error rates are point estimates: no marked cell read back wrong at either read temperature in any of the six runs. With 5 mV of read noise, as in the paper's Table 2, the same model gives 2.41e-4 and 8.59e-3 (model_check). The controller raises SAE on the clock edge that starts the latch phase: the flow holds clock to SAE within 0.5 ns (0.43 ns at its slow corner), the read bench raises SAE that late, and with SAE to DOUT at most 3.27 ns DOUT is valid 0.73 ns before the sampling edge, against 0.5 ns. The planted faults `crossed_steering` (rm_sactl), `short_replica_strings_window` (rm_bias, caught by balance_high_p at 26.29 mV) and `defect_off_by_one` (rm_ctrl) were caught in that run, and `slipped_interleave` (layout) by the own rule script in its `signoff run signoff/rm_sa.toml`. The same replica defect as `short_replica_strings`, aimed at marked_high, escapes: each replica string is four cell devices long where six are drawn, which raises I_rep only 1.30 times beneath the replica's footer, and the marked fraction stays at 0.410 to 0.423 against 0.40. It stays in as a listed miss. Rows missed or not built are listed in `signoff/pending`, which CI prints, and the failure notes in `doc/failures.md` give each attempt.
+The rows from "injected threshold with mismatch" down are project rows. The threshold limits are absolute trip points of a mismatch-free read path, so a systematic offset counts against them. The marked-cell error rates are point estimates: no marked cell read back wrong at either read temperature in any of the six runs. With 5 mV of read noise, as in the paper's Table 2, the same model gives 2.41e-4 and 8.59e-3 (model_check). The controller raises SAE on the clock edge that starts the latch phase: the flow holds clock to SAE within 0.5 ns (0.43 ns at its slow corner), the read bench raises SAE that late, and with 5 mV at the input, the only input that bench reads, SAE to DOUT takes at most 3.27 ns and DOUT is valid 0.73 ns before the sampling edge, against 0.5 ns. A read nearer its trip resolves later, and one within a fraction of a millivolt of it can miss the sampling edge and be taken as 0 (runs on the extracted rm_sa outside the project's benches), which only moves the marking of a cell that close to +t or -t; no bench of the project times a read below 5 mV. The read-history row is for the no-threshold read, the only one its bench runs. On a thresholded read the previous answer moves the trip further: when SA latches high, the injecting unit's cascode cuts off and its mirror and cascode sources charge up, and the next read starts from there. At ss_cold on the high range, with the path mismatch-free, a run outside the project's benches put the shift beyond the row's 0.25 mV, with the threshold still inside its window; no bench of the project runs a thresholded read after a latched answer, so the project gives no figure for it. The supply current row drives the row as `bench/power.sp` does, off through the latch and the 80 ns of precharge between reads; rm_ctrl holds the row on through every phase, and the macro then draws more, a figure that no bench of the project gives. The planted faults `crossed_steering` (rm_sactl), `short_replica_strings_window` (rm_bias, caught by balance_high_p at 26.29 mV) and `defect_off_by_one` (rm_ctrl) were caught in that run, and `slipped_interleave` (layout) by the own rule script in its `signoff run signoff/rm_sa.toml`. The same replica defect as `short_replica_strings`, aimed at marked_high, escapes: each replica string is four cell devices long where six are drawn, which raises I_rep only 1.30 times beneath the replica's footer, and the marked fraction stays at 0.410 to 0.423 against 0.40. It stays in as a listed miss. Rows missed or not built are listed in `signoff/pending`, which CI prints, and the failure notes in `doc/failures.md` give each attempt.
 
 The bias blocks' mismatch moves t for every cell of a column alike. Over 30 fixed-seed samples at tt, 27 C on the extracted column (`signoff sim signoff/rhombus_mark.toml threshold --corner tt --at temp=27 --samples 30`, commit 187e4dc, outside CI), the sigma of t relative to each sample's no-threshold trip is 0.211 and 0.253 mV on the low range (p and n reads, 2.22 and 2.65 % of t) and 0.347 and 0.422 mV on the high range (1.81 and 2.20 %), within the 0.38 and 0.48 mV that the windows leave. The mismatch-free static balance runs from 9.03 to 10.77 mV and from 18.06 to 21.50 mV over the CI corners at -20, 27 and 85 C (extracted) and the twelve crossings (schematic, `signoff sim` of the balance bench, commit 187e4dc); each extreme times (1 +- 3 sigma/t) of the worse read gives 8.31 to 11.63 mV and 16.87 to 22.92 mV, inside 7.5 to 12.5 and 16 to 24 mV. The datasheet gives the split over the device groups.
 
@@ -85,7 +85,7 @@ Nothing is signed off until the last line reads SIGNOFF PASS. A release (`signof
 
 ### Crossings
 
-The crossings below ran on the schematics of the first drawing and have not been run since the redraw. `make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa. The model bench, which runs its noise deck at -20, 27 and 85 C at each corner's process and supply, reads 1.01 to 1.02 mV at the decision at ss, 1.08 V, 85 C on the extraction, against 1 mV, and that case is listed too.
+The crossings below ran on the schematics of the first drawing and have not been run since the redraw. `make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns with 5 mV at the input; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa. The model bench, which runs its noise deck at -20, 27 and 85 C at each corner's process and supply, reads 1.01 to 1.02 mV at the decision at ss, 1.08 V, 85 C on the extraction, against 1 mV, and that case is listed too.
 
 ## Ports
 

@@ -49,7 +49,7 @@ DEFECT is raised when fewer cells are marked than pass_min, when more are marked
 
 ## Timing
 
-A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller raises SAE on the clock edge that starts the latch phase and samples DOUT on the edge that ends it, so clock to SAE, SAE to DOUT and a 0.5 ns margin must fit in the 5 ns phase. The flow holds clock to SAE within 0.5 ns, and SAE to DOUT takes at most 3.31 ns, at ss, 1.08 V, 85 C on the extracted amplifier. The read bench raises SAE 0.5 ns after the phase edge, so its read cycle counts both (see Layout and flow).
+A read takes 20 ns: 5 ns of precharge with the row on, 10 ns of evaluate and 5 ns of latch. The controller raises SAE on the clock edge that starts the latch phase and samples DOUT on the edge that ends it, so clock to SAE, SAE to DOUT and a 0.5 ns margin must fit in the 5 ns phase. The flow holds clock to SAE within 0.5 ns, and with 5 mV at the input SAE to DOUT takes at most 3.31 ns, at ss, 1.08 V, 85 C on the extracted amplifier. The read bench raises SAE 0.5 ns after the phase edge, so its read cycle counts both (see Layout and flow); it reads 5 mV inputs only, and no bench of the project times a smaller one. A read nearer its trip resolves later, and one within a fraction of a millivolt of it can miss the sampling edge and be taken as 0 (runs on the extracted rm_sa outside the project's benches), which only moves the marking of a cell that close to +t or -t.
 
 P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with the macro in precharge and a row on, before PRE_N rises for a read. A source that has just been switched on needs about 150 ns at ss, 1.08 V, -20 C to pull its cascode gate to VPC, and a column that has just been selected starts with its amplifier nodes far from their level. rm_ctrl therefore reads a column in three passes (p threshold, n threshold, no threshold) and waits 40 cycles in precharge, with the new column, row 0 and the new select, before each pass. After start it first waits 64 cycles for VG to charge its bypass capacitor. An enrolment and read-back of 256 cells takes about 5,000 clock cycles (25 us at 200 MHz): 16 columns of three passes of 16 reads at 4 cycles a read, and a 40-cycle wait before each pass.
 
@@ -73,8 +73,8 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.02 to 10.59 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.07 to 21.16 mV | lowest at ff_hot, -20 C | extracted |
 | input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.96 mV | worst at ff_hot | extracted |
-| read cycle, worse of both answers, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
-| supply current with IREF, reading at 10 MHz | 100 uA | 43.7 uA | tt | extracted |
+| read cycle, worse of both answers, 5 mV at the input, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
+| supply current with IREF, reading at 10 MHz, the row on only for each read's 5 ns of precharge and 10 ns of evaluate (held on, as rm_ctrl holds it, the macro draws more) | 100 uA | 43.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | setup slack, slow and fast corners, 5% derate | at least 0 | 0.070 ns | slow, SAE output | flow |
@@ -89,14 +89,16 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | transient trip against the static balance, low range | 0.5 mV | 0.015 to 0.059 mV | every corner at -20, 27, 85 C | extracted |
 | transient trip against the static balance, high range | 1 mV | 0.035 to 0.082 mV | every corner at -20, 27, 85 C | extracted |
 | read cell's charge over evaluate at the trip against its held-evaluate value | at least 95% | 99.6 to 100.1% | every corner at -20, 27, 85 C | extracted |
-| trip after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
+| trip of a read with no threshold after a latched 1 against a latched 0 | 0.25 mV | 0.039 to 0.117 mV | worst at tt | extracted |
 | read replica's drain | at least 0.3 V | 0.340 to 0.677 V | lowest at ss_cold, -20 C | extracted |
 | VG, VPB and VPC at the end of the 64-cycle power-up wait, against their settled level | 0.5, 0.5 and 5 mV | 0.043, 0.013 and 0.037 mV at most | worst at ff_hot | extracted |
 | cascode gate of a unit switched on, against VPC, at the end of the 40-cycle wait | 5 mV | 0.0004 to 0.0092 mV | worst at ff_hot | extracted |
-| SAE at the pin to DOUT, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
+| SAE at the pin to DOUT, 5 mV at the input, against the flow's constraint | 3.32 ns | 1.56 to 2.97 ns | worst at ss_cold; 3.27 ns at ss, 1.08 V, 85 C (commit 972648c, `signoff sim`, outside CI) | extracted |
 | rm_sa alone: DRC, LVS, extraction and its own row | see `signoff/rm_sa.toml` | SIGNOFF PASS | tt and two extremes | drawn |
 
 The source column says where a figure comes from. "extracted" is the column with rm_sa simulated from its C-only extraction and the other blocks from their SPICE netlists with estimated wire loads. "model" is the real-number model in model/rm_model.sv, whose terms come from decks that the model bench runs on the extracted column at the same corner and sample. "RTL" and "flow" are the controller in Icarus and through the kit's stock OpenROAD flow.
+
+The read-history row is for the no-threshold read, the only one its bench runs. On a thresholded read the previous answer moves the trip further: when SA latches high, the injecting unit's cascode cuts off and its mirror and cascode sources charge up, and the next read starts from there. At ss_cold on the high range, with the path mismatch-free, a run outside the project's benches put the shift beyond the row's 0.25 mV, with the threshold still inside its window. No bench of the project runs a thresholded read after a latched answer, so the project gives no figure for it.
 
 ## Threshold over mismatch
 
@@ -146,4 +148,4 @@ The threshold curves, the offset histogram and the model curves come from `pytho
 
 ## Layout and flow
 
-rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form and the SA and SB halves mirror images. The injection units (mirrors, steering switches, cascodes and their gate switches) sit in a region of their own below a substrate tap row, and every clocked net (HEAD, TAIL, LAT, LAT_N, EQ, EQ_N) stays above it, because a clocked net beside a unit's cascode source kicks charge into SA or SB as the latch decides. Every route is written out in the script as tracks and columns of its net. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). rm_ctrl goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`, sg13g2_stdcell) at 200 MHz into a die of 237 by 237 um with 770 cells, and is timed at the slow and fast corners with a 5% derate. The SAE to DOUT loop is constrained with the read bench's worst SAE to DOUT, 3.32 ns (3.31 ns at ss, 1.08 V, 85 C): the clock to SAE path gets 0.5 ns and DOUT arrives 3.82 ns after the clock, so it is captured only once valid. The project row read_sae_to_dout holds the read bench to that figure at the CI corners. The flow's own `make lvs` fails as installed and is not run.
+rm_sa is drawn by `layout/rm_sa.py` from the kit's PCells, with every matched pair in common-centroid form and the SA and SB halves mirror images. The injection units (mirrors, steering switches, cascodes and their gate switches) sit in a region of their own below a substrate tap row, and every clocked net (HEAD, TAIL, LAT, LAT_N, EQ, EQ_N) stays above it, because a clocked net beside a unit's cascode source kicks charge into SA or SB as the latch decides. Every route is written out in the script as tracks and columns of its net. It passes the kit's KLayout DRC and LVS, and signoff's own DRC, LVS and extraction (`signoff run signoff/rm_sa.toml`). rm_ctrl goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`, sg13g2_stdcell) at 200 MHz into a die of 237 by 237 um with 770 cells, and is timed at the slow and fast corners with a 5% derate. The SAE to DOUT loop is constrained with the read bench's worst SAE to DOUT for a 5 mV input, 3.32 ns (3.31 ns at ss, 1.08 V, 85 C): the clock to SAE path gets 0.5 ns and DOUT arrives 3.82 ns after the clock, so a read with 5 mV at its input is captured only once valid. A read nearer its trip can be captured before it resolves (see Timing). The project row read_sae_to_dout holds the read bench to that figure at the CI corners. The flow's own `make lvs` fails as installed and is not run.
