@@ -435,7 +435,8 @@ built.
      - moderate
      - *open*, no attempt yet. The model takes the largest noise of its three
        temperatures for every read.
-     - ``model.noise_mv`` in the model bench; ``signoff/pending`` (crossings_noise).
+     - ``model.noise_mv`` in the model bench; the noise row at 85 C, 1.054 mV there
+       (CI on commit f0ac674); ``signoff/pending`` (rhombus_mark:spec:noise).
    * - MC-3
      - A controller whose power-up warm-up is one cycle short passes the logic bench,
        because the bench counts the row-0 precharge cycles with the read's own.
@@ -535,7 +536,7 @@ crossings on the extraction.
        ss, 1.08 V, -20 C, bcs, and the noise at ss, 1.08 V, 85 C have no attempt.
      - serious
      - *open*. The crossings are to be run again on the extraction.
-     - ``signoff/pending`` (crossings_extracted, crossings_history, crossings_noise).
+     - ``signoff/pending`` (crossings_extracted, crossings_history, rhombus_mark:spec:noise).
    * - RV-7
      - A controller whose power-up warm-up is one cycle short passes tb_rm_ctrl.
      - moderate
@@ -676,6 +677,31 @@ drawings; the figures name those runs.
      - CI on a clean clone of commit 17ab47f: 2669 s, spec check 2191 s (2444 s on
        4aeb0af); on commit 187e4dc, with 208 bias devices where there were 18,
        3278 s, spec check 2710 s; ``signoff/pending`` (ci_budget).
+
+Review of the redrawn amplifier and the larger bias
+---------------------------------------------------
+
+Only the finding that the locked limits have already taken up stands here so far;
+the others of that review come with the work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - RB-1
+     - The noise row ran at each corner's own temperature only, while the model's
+       noise deck read 1.04 mV at ss, 1.08 V, 85 C and 1.02 mV at tt, 85 C (CI on
+       commit 187e4dc).
+     - serious
+     - The locked limits hold the noise row at -20, 27 and 85 C at every corner.
+       *open*: the row misses at 85 C, and no attempt is recorded yet.
+     - ``noise``: 0.66 to 1.05 mV; 1.054 mV at ss, 1.08 V, 85 C and 1.038 mV at tt,
+       85 C (CI on commit f0ac674); ``signoff/pending`` (rhombus_mark:spec:noise).
 
 Review of the datasheet's conditions
 ------------------------------------

@@ -36,7 +36,7 @@ The first drawing's figures come from `signoff run signoff/rm_sa.toml` and `pyth
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 187e4dc (SIGNOFF OPEN: all 51 rows passed, and the only open item is the planted fault short_replica_strings, which escapes its row and is listed in `signoff/pending`), corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every transistor row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below). Model rows come from the model bench, whose terms come from decks on the same extracted column at the same corner and sample. RTL and flow rows come from the controller in Icarus and through the stock flow. Where a row has a range, the worst value is given. Figures marked outside CI name their own run.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 187e4dc (SIGNOFF OPEN: all 51 rows passed, and the only open item is the planted fault short_replica_strings, which escapes its row and is listed in `signoff/pending`), corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Every transistor row uses the extracted rm_sa with the other blocks as SPICE netlists ("extracted" below). Model rows come from the model bench, whose terms come from decks on the same extracted column at the same corner and sample. RTL and flow rows come from the controller in Icarus and through the stock flow. Where a row has a range, the worst value is given. Figures marked outside CI name their own run. The noise row comes from the CI run on a clean clone of commit f0ac674 (SIGNOFF OPEN), where the locked limits hold it at -20, 27 and 85 C at every corner: it misses at 85 C and is listed in `signoff/pending`. That run gave every other row the figure below.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.84 to 2.10 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt on commit 972648c, outside CI) | extracted |
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.02 to 10.59 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.07 to 21.16 mV | lowest at ff_hot, -20 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.96 mV | worst at ff_hot | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate), every corner at -20, 27, 85 C | 1 mV rms | 0.66 to 1.05 mV, **missed** | worst at ss_cold, 85 C (ss, 1.08 V); 1.04 mV at tt, 85 C; CI run on commit f0ac674 | extracted |
 | read cycle, worse of both answers, 5 mV at the input, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
 | supply current with IREF, reading at 10 MHz, the row on only for each read's 5 ns of precharge and 10 ns of evaluate (held on, as rm_ctrl holds it, the macro draws more) | 100 uA | 43.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
@@ -81,11 +81,11 @@ The rows from "injected threshold with mismatch" down are project rows. The thre
 
 The bias blocks' mismatch moves t for every cell of a column alike. Over 30 fixed-seed samples at tt, 27 C on the extracted column (`signoff sim signoff/rhombus_mark.toml threshold --corner tt --at temp=27 --samples 30`, commit 187e4dc, outside CI), the sigma of t relative to each sample's no-threshold trip is 0.211 and 0.253 mV on the low range (p and n reads, 2.22 and 2.65 % of t) and 0.347 and 0.422 mV on the high range (1.81 and 2.20 %), within the 0.38 and 0.48 mV that the windows leave. The mismatch-free static balance runs from 9.03 to 10.77 mV and from 18.06 to 21.50 mV over the CI corners at -20, 27 and 85 C (extracted) and the twelve crossings (schematic, `signoff sim` of the balance bench, commit 187e4dc); each extreme times (1 +- 3 sigma/t) of the worse read gives 8.31 to 11.63 mV and 16.87 to 22.92 mV, inside 7.5 to 12.5 and 16 to 24 mV. The datasheet gives the split over the device groups.
 
-Nothing is signed off until the last line reads SIGNOFF PASS. A release (`signoff run --release`) can't be cut: the pending list holds rows with no recorded attempt yet (the crossings and logic_warmup), the planted fault that escapes, and the offset's stretch row and the CI budget, whose causes and attempts are recorded in `doc/failures.md`.
+Nothing is signed off until the last line reads SIGNOFF PASS. A release (`signoff run --release`) can't be cut: the pending list holds rows with no recorded attempt yet (the noise row at 85 C, the crossings and logic_warmup), the planted fault that escapes, and the offset's stretch row and the CI budget, whose causes and attempts are recorded in `doc/failures.md`.
 
 ### Crossings
 
-The crossings below ran on the schematics of the first drawing and have not been run since the redraw. `make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns with 5 mV at the input; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa. The model bench, which runs its noise deck at -20, 27 and 85 C at each corner's process and supply, reads 1.01 to 1.02 mV at the decision at ss, 1.08 V, 85 C on the extraction, against 1 mV, and that case is listed too.
+The crossings below ran on the schematics of the first drawing and have not been run since the redraw. `make crossings` runs each block's shortest bench, on the schematics, at crossings of process, supply, temperature and passives that lie outside the three CI corners, and writes `doc/crossings.md`. The last run (commit 38a41ec, `python3 bench/crossings.py --extra --slots 5`, 12 crossings, 30.2 minutes on 8 cores) gave, at its worst: the column enrolled and read back with 7 to 9 marked cells, none read back wrong and the first read's common mode within 26.3 mV at every crossing; thresholds of 8.25 to 10.56 mV (low range) and 16.53 to 21.08 mV (high range, lowest at sf, 1.32 V, -20 C), with the transient trip within 0.129 mV of the static balance; a read cycle of 18.84 ns at ss, 1.08 V, 85 C, where SAE to DOUT takes 3.34 ns with 5 mV at the input; the common mode at the start of evaluate within 21.6 mV of its held level; noise up to 0.901 mV. One figure misses its row and is listed in `signoff/pending`: the read history at ss, 1.08 V, -20 C with bcs passives, 0.783 mV against 0.25 mV. The crossings have not been run on the extracted rm_sa. The noise row, which the locked limits hold at -20, 27 and 85 C at every corner, misses at 85 C on the extraction: 1.054 mV at ss, 1.08 V, 85 C and 1.038 mV at tt, 85 C against 1 mV (CI run on commit f0ac674), and that row is listed too.
 
 ## Ports
 
@@ -133,7 +133,7 @@ The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim
 
 ## Run time and CI budget
 
-`.ci/run` on a clean clone of commit 187e4dc, with an empty HOME, took 3278 s on 8 cores against a budget of 30 minutes (1800 s), and passed with SIGNOFF OPEN (the escaping fault above): spec check of signoff/rhombus_mark.toml 2710 s, its four planted faults 492 s, everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS, signoff run of rm_sa and `make extraction`) about 76 s. The miss is listed in `signoff/pending` (ci_budget). The run on commit 17ab47f took 2669 s: the bias now holds 208 series-parallel devices where it held 18, and every transient deck simulates them, so the spec check's runs add up to 20980 s against 17100 s (the column 36 %, the history 41 %, the model 26 %, the offset 16 % and the threshold 15 % longer a run). Before that, the cause was the host: run side by side, the first drawing's benches (commit 5266534) cost what the redrawn one's do, and eight offset runs of the first drawing at once took 39 to 63 s each, where the CI run on commit 052d491 (1508 s in all) had taken 21 to 42 s for them. The threshold and model benches bracket each threshold's search narrowly (`doc/failures.md`). signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times.
+`.ci/run` on a clean clone of commit f0ac674, with an empty HOME, took 1833 s on 8 cores against a budget of 30 minutes (1800 s), and passed with SIGNOFF OPEN (the noise row at 85 C and the escaping fault above): spec check 1506 s, planted faults 273 s. The circuit and benches are those of commit 187e4dc, with the noise row run at three temperatures, so most of the difference from the run below is the host's: the six added noise runs are short .noise decks. On commit 187e4dc it took 3278 s, also passing with SIGNOFF OPEN (the escaping fault): spec check of signoff/rhombus_mark.toml 2710 s, its four planted faults 492 s, everything else (pip, pytest, the controller's bench, drawing, own rules, kit LVS, signoff run of rm_sa and `make extraction`) about 76 s. The miss is listed in `signoff/pending` (ci_budget). The run on commit 17ab47f took 2669 s: the bias now holds 208 series-parallel devices where it held 18, and every transient deck simulates them, so the spec check's runs add up to 20980 s against 17100 s (the column 36 %, the history 41 %, the model 26 %, the offset 16 % and the threshold 15 % longer a run). Before that, the cause was the host: run side by side, the first drawing's benches (commit 5266534) cost what the redrawn one's do, and eight offset runs of the first drawing at once took 39 to 63 s each, where the CI run on commit 052d491 (1508 s in all) had taken 21 to 42 s for them. The threshold and model benches bracket each threshold's search narrowly (`doc/failures.md`). signoff runs up to eight benches at once, so the spec check is bound by the sum of its runs' times.
 
 The table gives the run on 187e4dc. Wall spans are taken from the run's own files and overlap. The seconds add each run's wall time; the model bench runs up to five ngspice processes at once, each on one thread, so its seconds count its wall time and not its cores.
 

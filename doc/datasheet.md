@@ -55,7 +55,7 @@ P_TH, N_TH, RANGE and the column select must be steady for at least 200 ns, with
 
 ## Results
 
-Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 187e4dc (SIGNOFF OPEN: all 51 rows passed, and the only open item is the planted fault short_replica_strings, which escapes its row and is listed in `signoff/pending`), at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Figures marked outside CI name their own run.
+Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean clone of commit 187e4dc (SIGNOFF OPEN: all 51 rows passed, and the only open item is the planted fault short_replica_strings, which escapes its row and is listed in `signoff/pending`), at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where a row has a range, the worst value is given. Figures marked outside CI name their own run. The noise row comes from the CI run on a clean clone of commit f0ac674 (SIGNOFF OPEN), where the locked limits hold it at -20, 27 and 85 C at every corner: it misses at 85 C and is listed in `signoff/pending`. That run gave every other row the figure below.
 
 | figure | limit | value | where | source |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.84 to 2.10 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt on commit 972648c, outside CI) | extracted |
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.02 to 10.59 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.07 to 21.16 mV | lowest at ff_hot, -20 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate) | 1 mV rms | 0.72 to 0.96 mV | worst at ff_hot | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate), every corner at -20, 27, 85 C | 1 mV rms | 0.66 to 1.05 mV, **missed** | worst at ss_cold, 85 C (ss, 1.08 V); 1.04 mV at tt, 85 C; CI run on commit f0ac674 | extracted |
 | read cycle, worse of both answers, 5 mV at the input, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
 | supply current with IREF, reading at 10 MHz, the row on only for each read's 5 ns of precharge and 10 ns of evaluate (held on, as rm_ctrl holds it, the macro draws more) | 100 uA | 43.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
@@ -128,7 +128,7 @@ The model bench takes every term from decks of the same corner and sample:
 | sigma_n | .noise at the evaluate point, referred through the gain at SAE, the largest of the three temperatures |
 | sigma_T(T) | 300 fixed-seed cells with their bitlines held at the column's static level and their gates at VG from the bias, each cell's imbalance at -20 and 85 C against 27 C |
 
-In the run above sigma_T is 0.32 to 0.35 mV at -20 C and 0.51 to 0.55 mV at 85 C, and sigma_n is 0.95 to 1.04 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. Note that the largest noise, 1.04 mV at ss, 1.08 V, 85 C and 1.02 mV at tt, 85 C, lies above the 1 mV of the noise row at points that row's corners do not visit, and it is listed as open.
+In the run above sigma_T is 0.32 to 0.35 mV at -20 C and 0.51 to 0.55 mV at 85 C, and sigma_n is 0.95 to 1.04 mV, so a marked cell, at least t from its balance, would need a shift of about ten sigma to read back wrong. The largest, 1.04 mV at ss, 1.08 V, 85 C and 1.02 mV at tt, 85 C, lies above 1 mV. The noise row, held at -20, 27 and 85 C, misses at the same two points (1.054 and 1.038 mV on the mismatch-free path, CI run on commit f0ac674), and the case is listed as open.
 
 The model's t is compared with trip searches of the same run relative to their no-threshold trip. Since the amplifier was redrawn with its injection units away from the clocked nets, the trip lies within a few hundredths of a millivolt of the static balance, and the model's DC terms follow it on both ranges (see the results).
 

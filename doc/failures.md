@@ -128,7 +128,7 @@ The model bench takes the threshold from DC terms of the same sample at 27 C: th
 The cause is the share of the threshold that the transient adds at SAE, the one the static_threshold rows stand for. model_threshold_high stays in the pending list with its best figure until that share is removed from the circuit.
 
 ## Noise at ss, 1.08 V, 85 C on the extraction
-The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners do not. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read. On the redrawn amplifier the same deck reads up to 1.07 mV there, and 1.06 mV at tt and 85 C (CI run on commit 4aeb0af). The CI run on commit 17ab47f reads 1.05 and 1.06 mV there, and 1.03 mV at tt and 85 C. With the larger bias (CI run on commit 187e4dc) it reads 1.04 mV there and 1.02 mV at tt and 85 C.
+The model bench runs the noise deck at -20, 27 and 85 C at each corner's process and supply, and so visits ss at 1.08 V and 85 C, which the noise row's corners did not visit until the locked limits held that row at the three temperatures. There the noise at the decision reads 1.01 and 1.02 mV on the extracted column with mismatch (samples 1 and 2, CI run on commit c3a79de), against 1 mV, because the gain at SAE falls to 1.29 to 1.31 from 1.43 at 27 C. tt at 85 C gives 0.99 mV. The crossings run on the schematics had found at most 0.90 mV. No attempt is recorded yet, and the case stands in the pending list. The model uses the largest of the three temperatures' noise for every read. On the redrawn amplifier the same deck reads up to 1.07 mV there, and 1.06 mV at tt and 85 C (CI run on commit 4aeb0af). The CI run on commit 17ab47f reads 1.05 and 1.06 mV there, and 1.03 mV at tt and 85 C. With the larger bias (CI run on commit 187e4dc) it reads 1.04 mV there and 1.02 mV at tt and 85 C. The noise row itself, on the mismatch-free path, now misses at the same two points: 1.054 mV at ss, 1.08 V, 85 C and 1.038 mV at tt, 85 C, with 0.955 mV at ff, 1.32 V, 85 C (CI run on commit f0ac674). It stands in the pending list as rhombus_mark:spec:noise, still with no attempt.
 
 ## CI over its budget with the model
 The first CI run with the model bench (commit c3a79de) took 1902 s against 1800 s. Its spec check took 1290 s and its planted faults 569 s, of which the fault short_replica_strings took about 560 s: a fault reruns its row's corners one after another, and each model run (165 to 212 s) kept one core busy with its decks in series while six others idled. The model bench now runs the decks that need no result of each other side by side (the three temperatures' static decks, the four threshold trips once the no-threshold trip is known, the temperature shift beside them, and both ranges' model runs), which brought a model run at ss_cold to about 96 s of wall time alone. CI on commit 1dbd3d9 then took 1720 s (spec 1410 s, faults 259 s). The offset bench then dropped its two gain transients, since the noise and model benches give the gain at the decision and its balance sweep gives the held stage's gain.
