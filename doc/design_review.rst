@@ -700,7 +700,7 @@ the others of that review come with the work that builds them.
      - serious
      - The locked limits hold the noise row at -20, 27 and 85 C at every corner.
        *open*: the row misses at 85 C, and no attempt is recorded yet.
-     - ``noise``: 0.66 to 1.05 mV; 1.054 mV at ss, 1.08 V, 85 C and 1.038 mV at tt,
+     - ``noise``: 0.66 to 1.054 mV; 1.054 mV at ss, 1.08 V, 85 C and 1.038 mV at tt,
        85 C (CI on commit f0ac674); ``signoff/pending`` (rhombus_mark:spec:noise).
 
 Review of the datasheet's conditions

@@ -72,7 +72,7 @@ Figures from `signoff run signoff/rhombus_mark.toml` inside `.ci/run` on a clean
 | offset sigma, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.84 to 2.10 mV | worst at ff_hot; stretch **missed** at every corner (1.52 mV over 90 seeds at tt on commit 972648c, outside CI) | extracted |
 | injected threshold, low range, p and n, mismatch-free | 7.5 to 12.5 mV | 9.02 to 10.59 mV | every corner at -20, 27, 85 C | extracted |
 | injected threshold, high range, p and n, mismatch-free | 16 to 24 mV | 18.07 to 21.16 mV | lowest at ff_hot, -20 C | extracted |
-| input-referred noise, .noise referred through the gain at the decision (an estimate), every corner at -20, 27, 85 C | 1 mV rms | 0.66 to 1.05 mV, **missed** | worst at ss_cold, 85 C (ss, 1.08 V); 1.04 mV at tt, 85 C; CI run on commit f0ac674 | extracted |
+| input-referred noise, .noise referred through the gain at the decision (an estimate), every corner at -20, 27, 85 C | 1 mV rms | 0.66 to 1.054 mV, **missed** | worst at ss_cold, 85 C (ss, 1.08 V); 1.038 mV at tt, 85 C; CI run on commit f0ac674 | extracted |
 | read cycle, worse of both answers, 5 mV at the input, SAE 0.5 ns after the phase edge | 20 ns | 17.57 to 18.97 ns | worst at ss_cold | extracted |
 | supply current with IREF, reading at 10 MHz, the row on only for each read's 5 ns of precharge and 10 ns of evaluate (held on, as rm_ctrl holds it, the macro draws more) | 100 uA | 43.7 uA | tt | extracted |
 | controller bench around the model, failures | 0 | 0 | 7 enrolments of 256 cells | RTL |
